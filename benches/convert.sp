@@ -1,0 +1,62 @@
+HUBCAT convert bench
+* ----------------------------------------------------------------------
+* convert.sp    64-sample coherent sine through the whole converter
+* ----------------------------------------------------------------------
+
+.include ../spice/hubcat.sp
+
+.param vdd=3.3 vdd_logic=1.2
+
+* input: 31 cycles in 64 samples, -1 dBFS of 400 mV at the pins
+.param fin=968.75e6
+.param apin={0.2*pwr(10,-1/20)*vdd/3.3}
+.param phase=17
+.param cmsrc={vdd-0.2}
+
+* supplies and reference
+vcc  vcc  0 {vdd}
+vdd  vdd  0 {vdd_logic}
+iref vcc  iref 100u
+
+* input source, 50 ohm a side, twice the pin amplitude
+vsp  sp 0 sin({cmsrc} {apin} {fin} 0 0 {phase})
+vsn  sn 0 sin({cmsrc} {-apin} {fin} 0 0 {phase})
+rsp  sp inp 50
+rsn  sn inn 50
+
+* clock source, 0.4 V p-p at the pins, falling edges at 0.25 ns + k x 0.5 ns
+vcp  cp 0 pulse({cmsrc+0.2} {cmsrc-0.2} 240p 20p 20p 230p 500p)
+vcn  cn 0 pulse({cmsrc-0.2} {cmsrc+0.2} 240p 20p 20p 230p 500p)
+rcp  cp clkp 50
+rcn  cn clkn 50
+
+* reset released after the settling time
+vrst rst_n 0 pwl(0 0 1.5n 0 1.52n {vdd_logic})
+
+xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hubcat
+
+* Nodeset the divider and the slave latches out of their balanced points,
+* where the operating point would leave them metastable.
+.nodeset v(xdut.xfront.xclk.bp)={vdd-0.15} v(xdut.xfront.xclk.bn)={vdd-0.45} v(xdut.xfront.xclk.ap)={vdd-0.15} v(xdut.xfront.xclk.an)={vdd-0.45}
+.nodeset v(xdut.b0p)={vdd-0.97} v(xdut.b0n)={vdd-1.25}
+.nodeset v(xdut.b1p)={vdd-0.97} v(xdut.b1n)={vdd-1.25}
+.nodeset v(xdut.b2p)={vdd-0.97} v(xdut.b2n)={vdd-1.25}
+.nodeset v(xdut.b3p)={vdd-0.97} v(xdut.b3n)={vdd-1.25}
+.nodeset v(xdut.b4p)={vdd-0.97} v(xdut.b4n)={vdd-1.25}
+.nodeset v(xdut.b5p)={vdd-0.97} v(xdut.b5n)={vdd-1.25}
+.nodeset v(xdut.b6p)={vdd-0.97} v(xdut.b6n)={vdd-1.25}
+
+.control
+save v(inp) v(inn) v(clkp) v(clkn) v(lane_clk) v(de0) v(de1) v(de2) v(do0) v(do1) v(do2)
++ v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.clko)
+tran 5p 38n 0 25p
+linearize
+set wr_singlescale
+let vid = v(inp) - v(inn)
+let vclk = v(clkp) - v(clkn)
+wrdata convert.txt vid vclk v(lane_clk) v(de0) v(de1) v(de2) v(do0) v(do1) v(do2)
++ v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.clko)
+rusage cputime
+.endc
+
+.end

@@ -1,0 +1,530 @@
+# ----------------------------------------------------------------------
+# measure.py    figures computed from bench waveforms
+# ----------------------------------------------------------------------
+"""Figures from the files that a deck wrote in $SIGNOFF_DIR (python3 benches/measure.py BENCH)."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# ---------------------------------------------------------------- converter constants
+
+BITS = 3
+CODES = 1 << BITS
+LSB_AT_3V3 = 0.050
+SAMPLE_PERIOD = 0.5e-9
+RECORD = 64
+CYCLES = 31
+
+# The code shown on D_EVEN after a LANE_CLK rising edge was sampled on the clock
+# falling edge LATENCY_PERIODS sample periods earlier (within half a period).
+# D_ODD holds the sample after it. The count follows from the encoder's
+# registers and the analog delays to the lane clock edge.
+LATENCY_PERIODS = 5
+APERTURE_WINDOW = 50e-12
+APERTURE_STEP = 0.5e-12
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- input files
+
+def read_table(path, columns=None):
+    """Numeric columns written by ngspice's wrdata, with or without a header line.
+
+    Repeated scale columns (wrdata without wr_singlescale) are dropped. Returns
+    an array with one column for each vector, the scale first.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines()):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            if number == 0 and rows == []:
+                continue
+            raise MeasureError(f"{path}: line {number + 1} is not numeric: {line.strip()[:60]}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    widths = {len(row) for row in rows}
+    if len(widths) != 1:
+        raise MeasureError(f"{path}: rows have different widths {sorted(widths)}")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    if table.shape[1] >= 4 and table.shape[1] % 2 == 0 and np.array_equal(table[:, 0], table[:, 2]):
+        table = np.column_stack([table[:, 0]] + [table[:, k] for k in range(1, table.shape[1], 2)])
+    if columns is not None and table.shape[1] != columns:
+        raise MeasureError(f"{path} has {table.shape[1]} columns, {columns} expected")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the scale does not rise strictly")
+    return table
+
+
+# ---------------------------------------------------------------- edges
+
+def crossings(time, value, level, rising):
+    """Interpolated times where value crosses level in the given direction."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    first, second = value[index], value[index + 1]
+    return time[index] + (level - first) / (second - first) * (time[index + 1] - time[index])
+
+
+# ---------------------------------------------------------------- quantizer and ENOB
+
+def lsb(vcc):
+    return LSB_AT_3V3 * vcc / 3.3
+
+
+def ideal_codes(vid, step):
+    """Mid-rise 3-bit quantizer with thresholds at (k - 3) LSB, k = 0..6."""
+    return np.clip(np.floor(np.asarray(vid) / step) + CODES // 2, 0, CODES - 1).astype(int)
+
+
+def gray_to_binary(gray):
+    gray = np.asarray(gray, dtype=int)
+    binary = gray.copy()
+    shift = gray >> 1
+    while np.any(shift):
+        binary ^= shift
+        shift >>= 1
+    return binary
+
+
+def enob(codes, cycles=CYCLES):
+    """ENOB of a coherent record: a sine of known frequency, with free amplitude,
+    phase and offset, is fitted, and everything else counts as noise and distortion."""
+    codes = np.asarray(codes, dtype=float)
+    count = len(codes)
+    if count < 8:
+        raise MeasureError(f"an ENOB needs a record, got {count} codes")
+    if math.gcd(cycles, count) != 1:
+        raise MeasureError(f"{cycles} cycles in {count} samples is not a coherent prime record")
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(count)])
+    fit, *_ = np.linalg.lstsq(basis, codes, rcond=None)
+    residual = codes - basis @ fit
+    signal = (fit[0] ** 2 + fit[1] ** 2) / 2
+    noise = np.mean(residual ** 2)
+    if signal <= 0:
+        raise MeasureError("the record holds no sine")
+    if noise <= 0:
+        raise MeasureError("the record fits a sine exactly, so its ENOB is not defined")
+    return (10 * np.log10(signal / noise) - 1.76) / 6.02
+
+
+# ---------------------------------------------------------------- code alignment
+
+def lane_codes(time, lane_clock, even_bits, odd_bits, vdd):
+    """Codes read from both lanes half a lane cycle after each LANE_CLK rising edge.
+
+    even_bits and odd_bits are lists of three waveforms, Gray bit 0 first.
+    Returns the edge times and the two code arrays."""
+    edges = crossings(time, lane_clock, vdd / 2, rising=True)
+    if len(edges) < 2:
+        raise MeasureError("LANE_CLK has fewer than two rising edges")
+    period = np.median(np.diff(edges))
+    edges = edges[edges + period / 2 < time[-1]]
+
+    def read(bits):
+        gray = np.zeros(len(edges), dtype=int)
+        for weight, wave in enumerate(bits):
+            level = np.interp(edges + period / 2, time, wave)
+            if np.any(np.abs(level - vdd / 2) < 0.3 * vdd):
+                raise MeasureError("an output bit is between levels when it is read")
+            gray |= (level > vdd / 2).astype(int) << weight
+        return gray_to_binary(gray)
+
+    return edges, read(even_bits), read(odd_bits)
+
+
+def assign_samples(lane_edges, sample_edges, period=SAMPLE_PERIOD, latency=LATENCY_PERIODS):
+    """Index of the sample shown on D_EVEN at each lane edge, by the fixed latency."""
+    index = []
+    for edge in lane_edges:
+        target = edge - latency * period
+        nearest = int(np.argmin(np.abs(sample_edges - target)))
+        if abs(sample_edges[nearest] - target) > period / 2:
+            index.append(-1)
+        else:
+            index.append(nearest)
+    return np.array(index)
+
+
+def record(lane_edges, even, odd, sample_edges, start_time, count=RECORD):
+    """The first count consecutive samples taken at or after start_time, in order,
+    as (sample index, code)."""
+    index = assign_samples(lane_edges, sample_edges)
+    codes = {}
+    for position, sample in enumerate(index):
+        if sample < 0:
+            continue
+        for offset, code in ((0, even[position]), (1, odd[position])):
+            if sample + offset < len(sample_edges):
+                codes[sample + offset] = int(code)
+    wanted = [k for k in sorted(codes) if sample_edges[k] >= start_time]
+    if not wanted:
+        raise MeasureError("no code was read after the settling time")
+    first = wanted[0]
+    run = [k for k in range(first, first + count) if k in codes]
+    return np.array(run), np.array([codes[k] for k in run])
+
+
+def code_errors(samples, codes, sample_edges, time, vid, step, window=APERTURE_WINDOW, resolution=APERTURE_STEP):
+    """Code errors against an ideal quantizer of the pin voltage at each sampling
+    instant. Only the aperture delay, within the window, is chosen here, as the
+    one with the least summed error (then the smallest delay)."""
+    best = None
+    for delay in np.arange(-window, window + resolution / 2, resolution):
+        ideal = ideal_codes(np.interp(sample_edges[samples] + delay, time, vid), step)
+        error = codes - ideal
+        key = (int(np.sum(np.abs(error))), abs(delay))
+        if best is None or key < best[0]:
+            best = (key, delay, error)
+    return best[1], best[2]
+
+
+def capture_margin(time, clocks, bits, vdd):
+    """Least time between a lane register's clock rising edge and the nearest
+    transition of any raw bit, before or after it."""
+    transitions = []
+    for wave in bits:
+        transitions += list(crossings(time, wave, vdd / 2, True)) + list(crossings(time, wave, vdd / 2, False))
+    transitions = np.sort(np.array(transitions))
+    margin = None
+    for clock in clocks:
+        for edge in crossings(time, clock, vdd / 2, True):
+            if len(transitions) == 0:
+                raise MeasureError("no raw bit ever changes")
+            distance = np.min(np.abs(transitions - edge))
+            margin = distance if margin is None else min(margin, distance)
+    if margin is None:
+        raise MeasureError("no lane clock edge was found")
+    return margin
+
+
+# ---------------------------------------------------------------- thresholds
+
+def dc_thresholds(vid, outputs):
+    """The input where each comparator's output crosses zero, rising with vid."""
+    found = []
+    for number, output in enumerate(outputs):
+        up = crossings(vid, output, 0.0, rising=True)
+        down = crossings(vid, output, 0.0, rising=False)
+        if len(up) + len(down) != 1:
+            raise MeasureError(f"comparator {number} crosses zero {len(up) + len(down)} times in the sweep")
+        if len(down):
+            raise MeasureError(f"comparator {number} falls as the input rises, so its polarity is inverted")
+        found.append(up[0])
+    return np.array(found)
+
+
+def threshold_fit(thresholds):
+    """Least-squares line through the thresholds against their index.
+
+    Returns the offset, the step (the fitted LSB) and each threshold's error in
+    fitted LSB. The step must be positive: a converter whose thresholds fall with
+    the index is inverted."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if len(thresholds) != CODES - 1:
+        raise MeasureError(f"{len(thresholds)} thresholds, {CODES - 1} expected")
+    index = np.arange(len(thresholds)) - (len(thresholds) - 1) / 2
+    step, offset = np.polyfit(index, thresholds, 1)
+    if step <= 0:
+        raise MeasureError(f"the fitted threshold step is {step * 1e3:.2f} mV, not positive")
+    return offset, step, (thresholds - (offset + step * index)) / step
+
+
+# ---------------------------------------------------------------- HD3
+
+def hd3_dbc(time, value, frequency):
+    """Third harmonic against the fundamental, over the whole periods in the record."""
+    period = 1 / frequency
+    span = time[-1] - time[0]
+    periods = int(np.floor(span / period + 1e-6))
+    if periods < 2:
+        raise MeasureError("an HD3 needs at least two periods")
+    count = 64 * periods * 8
+    grid = time[0] + np.arange(count) * (periods * period / count)
+    wave = np.interp(grid, time, value)
+    spectrum = np.abs(np.fft.rfft(wave - np.mean(wave))) / count
+    fundamental, third = spectrum[periods], spectrum[3 * periods]
+    if fundamental <= 0:
+        raise MeasureError("the record has no fundamental")
+    if third <= 0:
+        return -300.0
+    return 20 * np.log10(third / fundamental)
+
+
+# ---------------------------------------------------------------- regeneration
+
+def t90(time, clock, output, after=0.0):
+    """Time from the first falling clock crossing after `after` to the output
+    reaching 90% of its settled value, which is its value at the end of the file."""
+    falls = crossings(time, clock, 0.0, rising=False)
+    falls = falls[falls >= after]
+    if len(falls) == 0:
+        raise MeasureError("no falling clock edge in the window")
+    edge = falls[0]
+    settled = output[-1]
+    if abs(settled) < 1e-3:
+        raise MeasureError("the output settled at zero, so the latch made no decision")
+    target = 0.9 * settled
+    beyond = np.abs(output) >= abs(target)
+    same_sign = np.sign(output) == np.sign(settled)
+    reached = np.nonzero(beyond & same_sign & (time >= edge))[0]
+    if len(reached) == 0:
+        raise MeasureError("the output never reached 90% of its settled value")
+    at = reached[0]
+    if at == 0:
+        return 0.0
+    before = at - 1
+    crossing = time[before] + (target - output[before]) / (output[at] - output[before]) * (time[at] - time[before])
+    return max(crossing, edge) - edge
+
+
+# ---------------------------------------------------------------- loop stability
+
+def phase_margin(frequency, loop):
+    """Phase margin of a return ratio T (closed loop A / (1 + T)) at the first
+    frequency where |T| falls through 1."""
+    frequency, loop = np.asarray(frequency, dtype=float), np.asarray(loop, dtype=complex)
+    if loop.real[0] <= 0:
+        raise MeasureError("the return ratio is not positive at low frequency, so the loop is not negative feedback")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    falling = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if len(falling) == 0:
+        raise MeasureError("the loop gain never falls through 1 in the sweep")
+    at = falling[0]
+    phase = np.unwrap(np.angle(loop))
+    share = np.log(magnitude[at]) / (np.log(magnitude[at]) - np.log(magnitude[at + 1]))
+    crossing = phase[at] + share * (phase[at + 1] - phase[at])
+    return 180 + np.degrees(crossing)
+
+
+# ---------------------------------------------------------------- netlist and stress
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"\s\$\s|;", line)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def npn_terminals(texts, top=""):
+    """(instance path, collector node, emitter node) of every npn13G2 in the flat
+    circuit, with node names as ngspice gives them."""
+    subcircuits, body, inside, control = {}, [], None, False
+    for text in texts:
+        for line in _logical_lines(text):
+            words = line.split()
+            head = words[0].lower()
+            control = head == ".control" or control and head != ".endc"
+            if control or head == ".endc":
+                continue
+            if head == ".subckt":
+                ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+                inside = (words[1].lower(), ports, [])
+            elif head == ".ends" and inside:
+                subcircuits.setdefault(inside[0], inside)
+                inside = None
+            elif head.startswith("."):
+                continue
+            elif inside:
+                inside[2].append(words)
+            else:
+                body.append(words)
+    found = []
+
+    def walk(elements, path, mapping):
+        for words in elements:
+            name = words[0].lower()
+            if name[0] != "x":
+                continue
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            model = nodes[-1]
+            nodes = nodes[:-1]
+            here = f"{path}{name}"
+            resolved = [mapping.get(node, node if node in ("0", "gnd") else f"{path}{node}") for node in nodes]
+            if model == "npn13g2":
+                found.append((here, resolved[0], resolved[2]))
+            elif model in subcircuits:
+                _, ports, inner = subcircuits[model]
+                if len(ports) != len(resolved):
+                    raise MeasureError(f"{here} has {len(resolved)} nodes, {model} takes {len(ports)}")
+                walk(inner, here + ".", dict(zip(ports, resolved)))
+
+    walk(body, top, {})
+    return found
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    variables = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
+    points = int(re.search(r"No\. Points:\s*(\d+)", header)[1])
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", header.split("Variables:")[-1], re.M)[:variables]
+    if len(names) != variables or "complex" in header.lower().split("flags:")[-1].split("\n")[0]:
+        raise MeasureError(f"{path}: unexpected header")
+    values = np.frombuffer(data[marker + 8:marker + 8 + 8 * variables * points], dtype="<f8")
+    if values.size != variables * points:
+        raise MeasureError(f"{path} is cut short")
+    values = values.reshape(points, variables)
+    return {name.lower(): values[:, k] for k, name in enumerate(names)}
+
+
+def vce_max(terminals, vectors):
+    """Largest collector-emitter voltage of the listed transistors, and where."""
+
+    def voltage(node):
+        if node in ("0", "gnd"):
+            return 0.0
+        for key in (f"v({node})", node):
+            if key in vectors:
+                return vectors[key]
+        raise MeasureError(f"node {node} was not saved")
+
+    worst = None
+    for name, collector, emitter in terminals:
+        peak = float(np.max(voltage(collector) - voltage(emitter)))
+        if worst is None or peak > worst[0]:
+            worst = (peak, name)
+    if worst is None:
+        raise MeasureError("no npn13G2 was found in the netlist")
+    return worst
+
+
+# ---------------------------------------------------------------- bench posts
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def _corner_number(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def _cpu_seconds(log):
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+    found = re.findall(r"Total (?:CPU|analysis) time \(seconds\) = (\S+)", text)
+    if not found:
+        raise MeasureError(f"{log} states no CPU time")
+    return float(found[-1])
+
+
+def post_convert(folder):
+    vcc, vdd = _corner_number("vdd"), _corner_number("vdd_logic")
+    table = read_table(folder / "convert.txt", 18)
+    time, vid, clock, lane = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    even, odd, raw, lane_clocks = table[:, 4:7].T, table[:, 7:10].T, table[:, 10:17].T, table[:, 17:18].T
+    sample_edges = crossings(time, clock, 0.0, rising=False)
+    edges, even_codes, odd_codes = lane_codes(time, lane, list(even), list(odd), vdd)
+    settle = float(os.environ.get("HUBCAT_SETTLE", "2e-9"))
+    samples, codes = record(edges, even_codes, odd_codes, sample_edges, settle)
+    print(f"codes = {len(samples)}")
+    print("code_list = " + "".join(str(code) for code in codes))
+    if len(samples) < RECORD:
+        raise MeasureError(f"only {len(samples)} of {RECORD} codes were read")
+    delay, error = code_errors(samples, codes, sample_edges, time, vid, lsb(vcc))
+    print(f"aperture_ps = {delay * 1e12:.1f}")
+    print(f"code_error_max = {int(np.max(np.abs(error)))}")
+    print(f"enob = {enob(codes):.3f}")
+    margin = capture_margin(time, [lane, lane_clocks[0]], list(raw), vdd)
+    print(f"capture_margin_ps = {margin * 1e12:.1f}")
+    print(f"cpu_s = {_cpu_seconds(folder / 'run.log'):.1f}")
+
+
+def post_tree(folder):
+    table = read_table(folder / "tree_hd3.txt", 2)
+    print(f"hd3_dbc = {hd3_dbc(table[:, 0], table[:, 1], 1e9):.2f}")
+
+
+def post_thresholds(folder):
+    table = read_table(folder / "thresholds.txt", 9)
+    vid, outputs = table[:, 1], table[:, 2:].T
+    thresholds = dc_thresholds(vid, outputs)
+    offset, step, error = threshold_fit(thresholds)
+    for number, value in enumerate(thresholds):
+        print(f"threshold{number}_mv = {value * 1e3:.3f}")
+    print(f"lsb_mv = {step * 1e3:.3f}")
+    print(f"offset_mv = {offset * 1e3:.3f}")
+    print(f"error_lsb = {np.max(np.abs(error)):.4f}")
+
+
+def post_regen(folder):
+    table = read_table(folder / "regen.txt", 3)
+    print(f"t90_ps = {t90(table[:, 0], table[:, 1], table[:, 2]) * 1e12:.1f}")
+
+
+def post_preamp(folder):
+    table = read_table(folder / "preamp_loop.txt", 3)
+    print(f"pm_deg = {phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]):.1f}")
+
+
+def post_stress(folder):
+    texts = [(folder / name).read_text(errors="replace") for name in ("cells.spice", "run.sp") if (folder / name).is_file()]
+    if len(texts) != 2:
+        raise MeasureError("the deck or its cells are missing")
+    terminals = npn_terminals(texts)
+    peak, name = vce_max(terminals, read_raw(folder / "stress.raw"))
+    print(f"npn_count = {len(terminals)}")
+    print(f"vce_max_v = {peak:.4f}")
+    print(f"worst transistor: {name}")
+
+
+POSTS = {"convert": post_convert, "tree": post_tree, "thresholds": post_thresholds,
+         "regen": post_regen, "preamp": post_preamp, "stress": post_stress}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: measure.py {'|'.join(POSTS)}", file=sys.stderr)
+        return 2
+    try:
+        POSTS[argv[1]](_folder())
+    except MeasureError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        print(f"Error: {argv[1]} measure failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

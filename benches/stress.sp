@@ -1,0 +1,54 @@
+HUBCAT stress bench
+* ----------------------------------------------------------------------
+* stress.sp    full-scale transient for the largest npn13G2 Vce
+* ----------------------------------------------------------------------
+
+.include ../spice/hubcat.sp
+
+.param vdd=3.465 vdd_logic=1.32
+
+* full scale at the pins, common mode at the top of its window
+.param fin=968.75e6
+.param apin={0.2*vdd/3.3}
+.param cmsrc={vdd-0.15}
+
+* clock at its largest swing, 0.6 V p-p at the pins
+.param ckcm={vdd-0.3}
+
+vcc  vcc  0 {vdd}
+vdd  vdd  0 {vdd_logic}
+iref vcc  iref 100u
+
+vsp  sp 0 sin({cmsrc} {apin} {fin} 0 0 0)
+vsn  sn 0 sin({cmsrc} {-apin} {fin} 0 0 0)
+rsp  sp inp 50
+rsn  sn inn 50
+
+vcp  cp 0 pulse({ckcm+0.3} {ckcm-0.3} 240p 20p 20p 230p 500p)
+vcn  cn 0 pulse({ckcm-0.3} {ckcm+0.3} 240p 20p 20p 230p 500p)
+rcp  cp clkp 50
+rcn  cn clkn 50
+
+vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd_logic})
+
+xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hubcat
+
+* Nodeset the divider and the slave latches out of their balanced points,
+* where the operating point would leave them metastable.
+.nodeset v(xdut.xfront.xclk.bp)={vdd-0.15} v(xdut.xfront.xclk.bn)={vdd-0.45} v(xdut.xfront.xclk.ap)={vdd-0.15} v(xdut.xfront.xclk.an)={vdd-0.45}
+.nodeset v(xdut.b0p)={vdd-0.97} v(xdut.b0n)={vdd-1.25}
+.nodeset v(xdut.b1p)={vdd-0.97} v(xdut.b1n)={vdd-1.25}
+.nodeset v(xdut.b2p)={vdd-0.97} v(xdut.b2n)={vdd-1.25}
+.nodeset v(xdut.b3p)={vdd-0.97} v(xdut.b3n)={vdd-1.25}
+.nodeset v(xdut.b4p)={vdd-0.97} v(xdut.b4n)={vdd-1.25}
+.nodeset v(xdut.b5p)={vdd-0.97} v(xdut.b5n)={vdd-1.25}
+.nodeset v(xdut.b6p)={vdd-0.97} v(xdut.b6n)={vdd-1.25}
+
+.control
+set filetype=binary
+tran 5p 5n 0 25p
+write stress.raw
+rusage cputime
+.endc
+
+.end

@@ -1,0 +1,73 @@
+HUBCAT thresholds bench
+* ----------------------------------------------------------------------
+* thresholds.sp    DC sweep of the input with the masters in track
+* ----------------------------------------------------------------------
+
+.include ../spice/hubcat.sp
+
+.param vdd=3.3 vdd_logic=1.2
+.param cmsrc={vdd-0.2}
+
+vcc  vcc  0 {vdd}
+iref vcc  iref 100u
+
+* differential source, 50 ohm a side; vhalf is half the source difference
+vcm  cm 0 {cmsrc}
+vhalf sp cm dc 0
+esn  sn cm sp cm -1
+rsp  sp inp 50
+rsn  sn inn 50
+
+* clock held high, so every master tracks
+vcp  cp 0 {cmsrc+0.2}
+vcn  cn 0 {cmsrc-0.2}
+rcp  cp clkp 50
+rcn  cn clkn 50
+
+xdut inp inn clkp clkn iref
++ b0p b0n b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n
++ lckp lckn vbs vcc 0 hubcat_front
+
+* the next stage of every ECL output
+xe0 b0p b0n t0 vbs vcc vdd 0 ecl2cmos
+xe1 b1p b1n t1 vbs vcc vdd 0 ecl2cmos
+xe2 b2p b2n t2 vbs vcc vdd 0 ecl2cmos
+xe3 b3p b3n t3 vbs vcc vdd 0 ecl2cmos
+xe4 b4p b4n t4 vbs vcc vdd 0 ecl2cmos
+xe5 b5p b5n t5 vbs vcc vdd 0 ecl2cmos
+xe6 b6p b6n t6 vbs vcc vdd 0 ecl2cmos
+xel lckp lckn tl vbs vcc vdd 0 ecl2cmos
+vdd vdd 0 {vdd_logic}
+
+* Nodeset the divider and the slave latches out of their balanced points,
+* where the operating point would leave them metastable.
+.nodeset v(xdut.xclk.bp)={vdd-0.15} v(xdut.xclk.bn)={vdd-0.45} v(xdut.xclk.ap)={vdd-0.15} v(xdut.xclk.an)={vdd-0.45}
+.nodeset v(b0p)={vdd-0.97} v(b0n)={vdd-1.25}
+.nodeset v(b1p)={vdd-0.97} v(b1n)={vdd-1.25}
+.nodeset v(b2p)={vdd-0.97} v(b2n)={vdd-1.25}
+.nodeset v(b3p)={vdd-0.97} v(b3n)={vdd-1.25}
+.nodeset v(b4p)={vdd-0.97} v(b4n)={vdd-1.25}
+.nodeset v(b5p)={vdd-0.97} v(b5n)={vdd-1.25}
+.nodeset v(b6p)={vdd-0.97} v(b6n)={vdd-1.25}
+
+.control
+save v(inp) v(inn)
++ v(xdut.xs0.xlat.mp) v(xdut.xs0.xlat.mn) v(xdut.xs1.xlat.mp) v(xdut.xs1.xlat.mn)
++ v(xdut.xs2.xlat.mp) v(xdut.xs2.xlat.mn) v(xdut.xs3.xlat.mp) v(xdut.xs3.xlat.mn)
++ v(xdut.xs4.xlat.mp) v(xdut.xs4.xlat.mn) v(xdut.xs5.xlat.mp) v(xdut.xs5.xlat.mn)
++ v(xdut.xs6.xlat.mp) v(xdut.xs6.xlat.mn)
+dc vhalf -0.2 0.2 2m
+set wr_singlescale
+let vid = v(inp) - v(inn)
+let m0 = v(xdut.xs0.xlat.mp) - v(xdut.xs0.xlat.mn)
+let m1 = v(xdut.xs1.xlat.mp) - v(xdut.xs1.xlat.mn)
+let m2 = v(xdut.xs2.xlat.mp) - v(xdut.xs2.xlat.mn)
+let m3 = v(xdut.xs3.xlat.mp) - v(xdut.xs3.xlat.mn)
+let m4 = v(xdut.xs4.xlat.mp) - v(xdut.xs4.xlat.mn)
+let m5 = v(xdut.xs5.xlat.mp) - v(xdut.xs5.xlat.mn)
+let m6 = v(xdut.xs6.xlat.mp) - v(xdut.xs6.xlat.mn)
+wrdata thresholds.txt vid m0 m1 m2 m3 m4 m5 m6
+rusage cputime
+.endc
+
+.end

@@ -1,0 +1,127 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst    review findings of the HUBCAT plan
+.. ----------------------------------------------------------------------
+
+==========================
+HUBCAT design review table
+==========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. A second reading of the plan added R13 to R16. The
+table gives each failing case, its severity, the fix and the test or run that
+covers it. A row that is not measured yet is marked pending, and stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - A CMOS divide-by-2 and encoding ahead of the lane registers miss the
+       2 GHz timing at the slow Liberty corner, and a flow timed at 1 GHz hides it.
+     - The clock is divided in ECL (clkbuf). Both lane clocks pass ecl2cmos
+       cells equal to the bit cells, the raw bits are registered first and
+       encoding has the whole lane cycle.
+     - lane_capture row (convert.capture_margin_ps, every corner); flow_setup
+       and flow_hold pending with the flow
+   * - R2
+     - high
+     - Single instances of matched devices give 6.4 mV of threshold sigma and
+       a worst threshold near 0.35 LSB over 210 draws.
+     - Six instances for each L2 follower and input-pair transistor, four for
+       each degeneration and load resistor, three for each tail sink.
+     - threshold_error row, 30 samples at each corner
+   * - R3
+     - high
+     - At the fast corner a 0.5 V rppd sink drop leaves an L2 sink at 1.54 V.
+     - Density 0.07 to 0.13 mA a unit, common-mode window of 25 mV, rsil
+       series drops of at least 0.6 V at bcs and 85 C.
+     - vce_stress row at 3.465 V, -40 C and 85 C
+   * - R4
+     - high
+     - An npn pair with its collectors on VDD needs its base in a 20 mV window
+       that moves between corners, so bits stick at one corner.
+     - The crossing is made in current, through sg13_hv_pmos mirrors into the
+       VDD domain.
+     - e2c_high, e2c_low and e2c_delay rows at every corner; function row
+   * - R5
+     - medium
+     - A driver into a floating 100 ohm termination gives VCC - 0.2 V of
+       common mode, which the input cannot take.
+     - Each pin is terminated by 50 ohm to VCC; bench sources sit at VCC - 0.2 V.
+     - convert and stress benches use that source
+   * - R6
+     - medium
+     - A degeneration drop in series with the tail leaves the signal-pair sink
+       at 0.26 V at the slow corner.
+     - Split tails with the degeneration resistor between the emitters.
+     - tail_current row at the slow corner
+   * - R7
+     - medium
+     - Without IREF every sink base floats and the tree sinks see BVceo.
+     - VB pull-down resistors; IREF is applied with VCC.
+     - stress run with IREF at zero, outside CI (pending)
+   * - R8
+     - medium
+     - Converter-length runs and threshold sweeps exceed the CI aim.
+     - The converter starts from its operating point and stops at 38 ns;
+       short windows for power and stress; one DC sweep for thresholds.
+     - convert_cpu row; .ci/run prints its wall time
+   * - R9
+     - medium
+     - A model without the clock path's delay samples at another phase and
+       uses up to 0.14 bit of the 0.2-bit agreement.
+     - One pin-referred sampling delay from block simulations.
+     - model_agreement row (pending with the model)
+   * - R10
+     - medium
+     - The LSB is 5% large at 3.465 V, so the 2.8-bit stretch is not
+       reached at the fast corner.
+     - None. The binding row keeps its margin and the stretch is printed.
+     - enob_stretch row, printed
+   * - R11
+     - low
+     - Taps at whole LSB steps place the thresholds at 100 mV spacing.
+     - Seven taps at m x LSB/2, m = -3 to 3.
+     - thresholds row and threshold_lsb row
+   * - R12
+     - low
+     - A 40 ns run ends before the 64th code reaches the lanes.
+     - The run lasts to the last lane output plus margin, and the bench fails
+       on fewer than 64 codes.
+     - convert bench (record_length row)
+   * - R13
+     - high
+     - An hv PMOS mirror output on an lv NMOS drain pulls the node to VCC
+       when the NMOS turns off, beyond the lv oxide rating.
+     - Both folded currents end in diode-connected NMOS, whose mirrors switch
+       a load fed from VDD only.
+     - lv_voltage row at VCC 3.465 V
+   * - R14
+     - medium
+     - The beta-helper bias loop is a feedback amplifier with no stability row.
+     - A cap_cmim at the IREF node compensates the loop.
+     - bias_stability row, full VB load, IREF source of 0 and 1 pF
+   * - R15
+     - medium
+     - D_ODD changes on the LANE_CLK edge at which a user would capture it.
+     - D_ODD is retimed to the even lane clock, so both buses change after
+       the LANE_CLK rising edge. D_ODD holds the later sample.
+     - convert bench reads both buses at one LANE_CLK phase; flow output
+       constraint pending
+   * - R16
+     - medium
+     - With the record aligned freely, an inverted converter passes the
+       near-Nyquist record, and a threshold fit passes a negative slope.
+     - Polarity and latency are stated and fixed in the convert bench. The
+       threshold fit fails on a negative slope.
+     - function rows with fixed latency; threshold_lsb row

@@ -1,0 +1,300 @@
+# ----------------------------------------------------------------------
+# test_measure.py    known-answer tests of the bench measurements
+# ----------------------------------------------------------------------
+
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+class Quantizer(unittest.TestCase):
+    def test_thresholds_at_whole_lsb(self):
+        step = 0.05
+        vid = [-0.151, -0.149, -0.051, -0.001, 0.001, 0.049, 0.149, 0.151, 0.4, -0.4]
+        self.assertEqual(list(measure.ideal_codes(vid, step)), [0, 1, 2, 3, 4, 4, 6, 7, 7, 0])
+
+    def test_lsb_follows_vcc(self):
+        self.assertAlmostEqual(measure.lsb(3.465), 0.0525, places=6)
+        self.assertAlmostEqual(measure.lsb(3.135), 0.0475, places=6)
+
+    def test_gray(self):
+        gray = [0, 1, 3, 2, 6, 7, 5, 4]
+        self.assertEqual(list(measure.gray_to_binary(gray)), list(range(8)))
+
+
+class Enob(unittest.TestCase):
+    def sine(self, amplitude, noise_rms, seed=7):
+        phase = 2 * np.pi * 31 * np.arange(64) / 64 + 0.4
+        rng = np.random.default_rng(seed)
+        noise = rng.standard_normal(64)
+        noise = (noise - noise.mean()) / noise.std() * noise_rms
+        return 3.5 + amplitude * np.sin(phase) + noise
+
+    def test_known_noise(self):
+        amplitude, rms = 3.0, 0.1
+        expected = (10 * np.log10(amplitude ** 2 / 2 / rms ** 2) - 1.76) / 6.02
+        self.assertLess(abs(measure.enob(self.sine(amplitude, rms)) - expected), 0.1)
+
+    def test_double_noise_power_is_half_a_bit(self):
+        one = measure.enob(self.sine(3.0, 0.1))
+        two = measure.enob(self.sine(3.0, 0.1 * math.sqrt(2)))
+        self.assertAlmostEqual(one - two, 0.5, delta=0.1)
+
+    def test_ideal_quantizer_record(self):
+        time = np.arange(64) * 0.5e-9
+        vid = 0.2 * 10 ** (-1 / 20) * np.sin(2 * np.pi * 968.75e6 * time + 0.3)
+        value = measure.enob(measure.ideal_codes(vid, 0.05))
+        self.assertGreater(value, 2.85)
+        self.assertLess(value, 3.1)
+
+    def test_not_coherent(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.enob(np.zeros(64) + np.arange(64) % 2, cycles=32)
+
+    def test_too_short(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.enob([1, 2, 3])
+
+
+class Alignment(unittest.TestCase):
+    period = 0.5e-9
+
+    def converter(self, delay=20e-12, inverted=False, latency=measure.LATENCY_PERIODS):
+        sample_edges = 0.25e-9 + np.arange(90) * self.period
+        time = np.arange(0, 50e-9, 1e-12)
+        vid = 0.178 * np.sin(2 * np.pi * 968.75e6 * time + 0.3)
+        truth = measure.ideal_codes(np.interp(sample_edges + delay, time, vid), 0.05)
+        if inverted:
+            truth = 7 - truth
+        lane_edges = sample_edges[0::2] + latency * self.period + 0.1e-9
+        even = np.array([truth[k] for k in range(0, 90, 2)])
+        odd = np.array([truth[k + 1] for k in range(0, 90, 2)])
+        return sample_edges, time, vid, lane_edges, even, odd
+
+    def test_finds_aperture(self):
+        sample_edges, time, vid, lane_edges, even, odd = self.converter(delay=20e-12)
+        samples, codes = measure.record(lane_edges, even, odd, sample_edges, 2e-9)
+        self.assertEqual(len(samples), 64)
+        self.assertEqual(list(samples), list(range(samples[0], samples[0] + 64)))
+        delay, error = measure.code_errors(samples, codes, sample_edges, time, vid, 0.05)
+        self.assertEqual(int(np.max(np.abs(error))), 0)
+        self.assertLess(abs(delay - 20e-12), 3e-12)
+
+    def test_inverted_polarity_is_seen(self):
+        sample_edges, time, vid, lane_edges, even, odd = self.converter(inverted=True)
+        samples, codes = measure.record(lane_edges, even, odd, sample_edges, 2e-9)
+        _, error = measure.code_errors(samples, codes, sample_edges, time, vid, 0.05)
+        self.assertGreater(int(np.max(np.abs(error))), 1)
+
+    def test_latency_off_by_one_sample_is_seen(self):
+        sample_edges, time, vid, lane_edges, even, odd = self.converter(latency=measure.LATENCY_PERIODS + 1)
+        samples, codes = measure.record(lane_edges, even, odd, sample_edges, 2e-9)
+        _, error = measure.code_errors(samples, codes, sample_edges, time, vid, 0.05)
+        self.assertGreater(int(np.max(np.abs(error))), 1)
+
+    def test_short_record(self):
+        sample_edges, time, vid, lane_edges, even, odd = self.converter()
+        samples, _ = measure.record(lane_edges[:20], even[:20], odd[:20], sample_edges, 2e-9)
+        self.assertLess(len(samples), 64)
+
+    def test_lane_codes_reads_gray(self):
+        time = np.arange(0, 4e-9, 1e-12)
+        lane = 1.2 * ((time % 1e-9) < 0.5e-9)
+        bits = [np.full_like(time, level) for level in (1.2, 1.2, 0.0)]
+        edges, even, odd = measure.lane_codes(time, lane, bits, bits[::-1], 1.2)
+        self.assertEqual(set(even), {2})
+        self.assertEqual(set(odd), {4})
+
+    def test_capture_margin(self):
+        time = np.arange(0, 4e-9, 1e-12)
+        clock = 1.2 * (((time + 0.2e-9) % 1e-9) < 0.5e-9)
+        bit = 1.2 * (((time - 0.1e-9) % 1e-9) < 0.5e-9)
+        margin = measure.capture_margin(time, [clock], [bit], 1.2)
+        self.assertAlmostEqual(margin, 0.2e-9, delta=2e-12)
+
+
+class Thresholds(unittest.TestCase):
+    def test_fit_error(self):
+        thresholds = (np.arange(7) - 3) * 0.05 + 0.002
+        thresholds[5] += 0.010
+        offset, step, error = measure.threshold_fit(thresholds)
+        self.assertAlmostEqual(step, 0.05, delta=0.002)
+        self.assertAlmostEqual(np.max(np.abs(error)), np.max(np.abs(error[5])), places=9)
+        self.assertAlmostEqual(error[5], 0.2 * (1 - 1 / 7 - 4 / 28), delta=0.01)
+
+    def test_worst_in_both_orders(self):
+        base = (np.arange(7) - 3) * 0.05
+        low, high = base.copy(), base.copy()
+        low[1] += 0.004
+        low[5] -= 0.009
+        high[1] += 0.009
+        high[5] -= 0.004
+        worst_low = np.max(np.abs(measure.threshold_fit(low)[2]))
+        worst_high = np.max(np.abs(measure.threshold_fit(high)[2]))
+        self.assertAlmostEqual(worst_low, worst_high, places=6)
+        self.assertGreater(worst_low, 0.12)
+
+    def test_negative_slope_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.threshold_fit(-(np.arange(7) - 3) * 0.05)
+
+    def test_wrong_count_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.threshold_fit(np.arange(6) * 0.05)
+
+    def test_dc_crossings(self):
+        vid = np.linspace(-0.25, 0.25, 501)
+        truth = (np.arange(7) - 3) * 0.05 + 0.0013
+        outputs = [0.4 * np.tanh((vid - level) / 0.01) for level in truth]
+        found = measure.dc_thresholds(vid, outputs)
+        self.assertLess(np.max(np.abs(found - truth)), 1e-4)
+
+    def test_inverted_comparator_fails(self):
+        vid = np.linspace(-0.25, 0.25, 501)
+        outputs = [0.4 * np.tanh((vid - level) / 0.01) for level in (np.arange(7) - 3) * 0.05]
+        outputs[2] = -outputs[2]
+        with self.assertRaises(measure.MeasureError):
+            measure.dc_thresholds(vid, outputs)
+
+
+class Harmonic(unittest.TestCase):
+    def wave(self, third):
+        time = np.arange(0, 4e-9, 1e-12)
+        return time, np.sin(2 * np.pi * 1e9 * time) + third * np.sin(2 * np.pi * 3e9 * time + 0.7) + 0.05
+
+    def test_known_hd3(self):
+        self.assertAlmostEqual(measure.hd3_dbc(*self.wave(0.01), 1e9), -40.0, delta=0.2)
+
+    def test_double_hd3(self):
+        self.assertAlmostEqual(measure.hd3_dbc(*self.wave(0.02), 1e9), -33.98, delta=0.2)
+
+    def test_short_record_fails(self):
+        time = np.arange(0, 1.5e-9, 1e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.hd3_dbc(time, np.sin(2 * np.pi * 1e9 * time), 1e9)
+
+
+class Regeneration(unittest.TestCase):
+    def wave(self, sign=1.0):
+        time = np.arange(0, 500e-12, 0.5e-12)
+        clock = np.where(time < 100e-12, 0.3, -0.3)
+        tau = 20e-12
+        output = np.where(time < 100e-12, -0.4 * sign, 0.4 * sign * (1 - 2 * np.exp(-(time - 100e-12) / tau)))
+        return time, clock, output, tau
+
+    def test_known_t90(self):
+        time, clock, output, tau = self.wave()
+        expected = tau * math.log(2 / 0.1)
+        self.assertAlmostEqual(measure.t90(time, clock, output), expected, delta=1e-12)
+
+    def test_negative_decision(self):
+        time, clock, output, tau = self.wave(-1.0)
+        self.assertAlmostEqual(measure.t90(time, clock, output), tau * math.log(20), delta=1e-12)
+
+    def test_rising_edge_only_fails(self):
+        time, clock, output, _ = self.wave()
+        with self.assertRaises(measure.MeasureError):
+            measure.t90(time, -clock, output)
+
+
+class Stability(unittest.TestCase):
+    def loop(self, second_pole, gain=100.0, sign=1.0):
+        frequency = np.logspace(6, 12, 2000)
+        s = 2j * np.pi * frequency
+        return frequency, sign * gain / ((1 + s / (2 * np.pi * 1e7)) * (1 + s / (2 * np.pi * second_pole)))
+
+    def test_known_margin(self):
+        frequency, loop = self.loop(1e9)
+        # |T| = 1 where (f/1e7) * sqrt(1 + (f/1e9)^2) = 100, f = 0.786 GHz
+        crossing = 1e9 * math.sqrt((math.sqrt(1 + 4 * (100 * 1e7 / 1e9) ** 2) - 1) / 2)
+        expected = 180 - math.degrees(math.atan(crossing / 1e7) + math.atan(crossing / 1e9))
+        self.assertAlmostEqual(measure.phase_margin(frequency, loop), expected, delta=0.5)
+
+    def test_positive_feedback_fails(self):
+        frequency, loop = self.loop(1e9, sign=-1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(frequency, loop)
+
+    def test_low_gain_fails(self):
+        frequency, loop = self.loop(1e9, gain=0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(frequency, loop)
+
+
+class Files(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_pairs_are_merged(self):
+        path = self.write(" 0 1 0 2\n 1 3 1 4\n 2 5 2 6\n")
+        self.assertEqual(measure.read_table(path).tolist(), [[0, 1, 2], [1, 3, 4], [2, 5, 6]])
+
+    def test_header_is_skipped(self):
+        path = self.write(" time v(a)\n 0 1\n 1 2\n")
+        self.assertEqual(measure.read_table(path, 2).shape, (2, 2))
+
+    def test_garbled_fails(self):
+        path = self.write(" 0 1\n 1 nonsense\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(path)
+
+    def test_missing_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table("/nonexistent/convert.txt")
+
+    def test_wrong_width_fails(self):
+        path = self.write(" 0 1 2\n 1 2 3\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(path, 2)
+
+    def test_post_without_files_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            os.environ["SIGNOFF_DIR"] = folder
+            os.environ["SIGNOFF_VDD"] = "3.3"
+            os.environ["SIGNOFF_VDD_LOGIC"] = "1.2"
+            out, err = io.StringIO(), io.StringIO()
+            with redirect_stdout(out), redirect_stderr(err):
+                status = measure.main(["measure.py", "convert"])
+            self.assertEqual(status, 1)
+            self.assertIn("Error", out.getvalue())
+
+
+class Stress(unittest.TestCase):
+    def test_hierarchy_and_worst(self):
+        text = (CASES / "stress_netlist.sp").read_text()
+        terminals = measure.npn_terminals([text])
+        self.assertEqual(sorted(terminals), sorted([("xa.xq1", "c1", "xa.e"), ("xa.xq2", "xa.e", "0"),
+                                                     ("xb.xq1", "c2", "xb.e"), ("xb.xq2", "xb.e", "0")]))
+        vectors = {"v(c1)": np.array([3.0, 3.3]), "v(c2)": np.array([3.0, 3.1]),
+                   "v(xa.e)": np.array([2.0, 1.9]), "v(xb.e)": np.array([1.2, 1.0])}
+        peak, name = measure.vce_max(terminals, vectors)
+        self.assertAlmostEqual(peak, 2.1)
+        self.assertEqual(name, "xb.xq1")
+        vectors["v(c1)"], vectors["v(c2)"] = vectors["v(c2)"] + 0.9, vectors["v(c1)"] - 0.9
+        peak, name = measure.vce_max(terminals, vectors)
+        self.assertAlmostEqual(peak, 2.1)
+        self.assertEqual(name, "xa.xq1")
+
+    def test_unsaved_node_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.vce_max([("xq", "c", "e")], {"v(c)": np.zeros(2)})
+
+
+if __name__ == "__main__":
+    unittest.main()
