@@ -7,6 +7,11 @@ HUBCAT convert bench
 
 .param vdd=3.3 vdd_logic=1.2
 
+* KLU, because the sparse solver takes twice as long on this deck. The
+* other benches keep the sparse solver, since KLU lost operating points of
+* the tree bench at the fast corner.
+.option klu
+
 * input: 31 cycles in 64 samples, -1 dBFS of 400 mV at the pins
 .param fin=968.75e6
 .param apin={0.2*pwr(10,-1/20)*vdd/3.3}
@@ -30,8 +35,9 @@ vcn  cn 0 pulse({cmsrc-0.2} {cmsrc+0.2} 240p 20p 20p 230p 500p)
 rcp  cp clkp 50
 rcn  cn clkn 50
 
-* reset released after the settling time
-vrst rst_n 0 pwl(0 0 1.5n 0 1.52n {vdd_logic})
+* reset released early, so that the lanes hold valid codes from the first
+* sample after the settling time
+vrst rst_n 0 pwl(0 0 0.3n 0 0.32n {vdd_logic})
 
 xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hubcat
 
@@ -56,7 +62,7 @@ let vid = v(inp) - v(inn)
 let vclk = v(clkp) - v(clkn)
 wrdata convert.txt vid vclk v(lane_clk) v(de0) v(de1) v(de2) v(do0) v(do1) v(do2)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.clko)
-rusage cputime
+rusage time
 .endc
 
 .end

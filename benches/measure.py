@@ -19,6 +19,7 @@ LSB_AT_3V3 = 0.050
 SAMPLE_PERIOD = 0.5e-9
 RECORD = 64
 CYCLES = 31
+SETTLE = 2e-9
 
 # The code shown on D_EVEN after a LANE_CLK rising edge was sampled on the clock
 # falling edge LATENCY_PERIODS sample periods earlier (within half a period).
@@ -456,10 +457,9 @@ def post_convert(folder):
     even, odd, raw, lane_clocks = table[:, 4:7].T, table[:, 7:10].T, table[:, 10:17].T, table[:, 17:18].T
     sample_edges = crossings(time, clock, 0.0, rising=False)
     edges, even_codes, odd_codes = lane_codes(time, lane, list(even), list(odd), vdd)
-    settle = float(os.environ.get("HUBCAT_SETTLE", "2e-9"))
-    samples, codes = record(edges, even_codes, odd_codes, sample_edges, settle)
+    samples, codes = record(edges, even_codes, odd_codes, sample_edges, SETTLE)
     print(f"codes = {len(samples)}")
-    print("code_list = " + "".join(str(code) for code in codes))
+    print("record: " + " ".join(str(code) for code in codes))
     if len(samples) < RECORD:
         raise MeasureError(f"only {len(samples)} of {RECORD} codes were read")
     delay, error = code_errors(samples, codes, sample_edges, time, vid, lsb(vcc))

@@ -57,7 +57,7 @@ if analog > 0
   echo "vcc_ma = $&vcc_ma"
   echo "vdd_ma = $&vdd_ma"
 end
-rusage cputime
+rusage time
 .endc
 
 .end

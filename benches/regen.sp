@@ -49,9 +49,10 @@ rinn srcn inn 50
 xs3  inp inn t0 t0 ckp ckn outp outn vbq vbs vcc 0 slice
 xe3  outp outn bit vbs vcc vdd 0 ecl2cmos
 
-* Nodeset the divider out of its balanced point, where the operating point
-* would leave it metastable.
+* Nodeset the divider and the slave out of their balanced points, where the
+* operating point would leave them metastable.
 .nodeset v(xclk.bp)={vdd-0.15} v(xclk.bn)={vdd-0.45} v(xclk.ap)={vdd-0.15} v(xclk.an)={vdd-0.45}
+.nodeset v(outp)={vdd-1.25} v(outn)={vdd-0.97}
 
 .control
 save ckp ckn xs3.xlat.mp xs3.xlat.mn

@@ -48,7 +48,7 @@ xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hub
 set filetype=binary
 tran 5p 5n 0 25p
 write stress.raw
-rusage cputime
+rusage time
 .endc
 
 .end

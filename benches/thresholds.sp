@@ -67,7 +67,7 @@ let m4 = v(xdut.xs4.xlat.mp) - v(xdut.xs4.xlat.mn)
 let m5 = v(xdut.xs5.xlat.mp) - v(xdut.xs5.xlat.mn)
 let m6 = v(xdut.xs6.xlat.mp) - v(xdut.xs6.xlat.mn)
 wrdata thresholds.txt vid m0 m1 m2 m3 m4 m5 m6
-rusage cputime
+rusage time
 .endc
 
 .end

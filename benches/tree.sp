@@ -11,10 +11,6 @@ HUBCAT tree testbench
 
 .param vdd=3.3 vdd_logic=1.2
 
-* KLU, because the sparse solver needs 8 minutes for this deck at tt
-* against 2 minutes with KLU.
-.option klu
-
 * ---------------------------------------------------------------- sources
 * The source amplitude is twice the pin amplitude (100 mV a side at
 * 3.3 V, scaled with VCC like the LSB).

@@ -59,3 +59,34 @@ the fix was checked by rerunning the same bench.
      - KLU for every simulation but .noise, a 25 ps step limit, and sink
        groups without a matching role built from ten-, four-, three- or
        two-unit devices with a scaled resistor.
+   * - encoder
+     - Every logic 1 reached the encoder as x under d_cosim. The digital
+       nodes of the wrapper were named t0 to t6 and de0 to do2, which SPICE
+       takes as the analog ports T0 to T6 and DE0 to DO2, so each bridge
+       drove its own input.
+     - The digital nodes carry an l prefix (lt0, lde0).
+   * - encoder
+     - The encoder's outputs reached the analog side 1 ns late, the default
+       output delay of d_cosim.
+     - delay = 1 ps on the d_cosim model, as on every bridge.
+   * - convert bench
+     - The first codes of the record were reset values, because RST_N was
+       released 1.5 ns into the run and each lane's reset synchroniser takes
+       two lane cycles.
+     - RST_N is released at 0.3 ns, so both lanes hold valid codes from the
+       first sample after the 2 ns settling time.
+   * - clkbuf
+     - The stress bench found the clock input follower sinks at 1.80 V and
+       the lane clock follower sinks at 1.66 V (3.465 V, -40 C), because
+       rsil loses 20% of its drop when cold.
+     - A diode in series with half the rsil on the input followers, and
+       4.7 kohm in place of 3.5 kohm on the lane clock followers.
+   * - preamp
+     - The transimpedance tail sink reached 1.62 V at 3.465 V and -40 C.
+     - Its protection rsil went from 370 to 500 ohm.
+   * - converter
+     - With the truncation tolerance of XSPICE devices raised back to 7
+       (xtrtol), the transient stopped with "timestep too small" within the
+       first 50 ps, in the bias helpers and later in a latch diode.
+     - The default (trtol reduced to 1 while d_cosim is present) is kept,
+       at the cost of a converter run of about 17 CPU minutes at typical.

@@ -5,63 +5,63 @@
 .subckt clkbuf CLKP CLKN CKP CKN LCKP LCKN VBS VCC VSS
 
 * ------------------------------------------------------------ input followers
-XQIP VCC CLKP FP VSS npn13G2 Nx=1                       ; 300 uA, drives one CML base
-XQIN VCC CLKN FN VSS npn13G2 Nx=1
+XQIP VCC CLKP FP VSS npn13G2 Nx=1 selft=0                       ; 300 uA, drives one CML base
+XQIN VCC CLKN FN VSS npn13G2 Nx=1 selft=0
 
 * The follower emitters sit near VCC - 0.8 V, so each sink is fed through
 * a diode and rsil. The diode takes the cold end and the rsil the hot end,
 * so the sink stays under 1.5 V Vce at 3.465 V from -40 C to 85 C.
 XRIP FP FPD VSS rsil w=0.5u l=112u b=0                  ; 1.75 kohm, 0.52 V at 300 uA
 XRIN FN FND VSS rsil w=0.5u l=112u b=0
-XDIP FPD FPD FPS VSS npn13G2 Nx=3                        ; 0.1 mA per unit
-XDIN FND FND FNS VSS npn13G2 Nx=3
-XQIP1 FPS VBS EIP VSS npn13G2 Nx=1 m=3                  ; 3 sink units
+XDIP FPD FPD FPS VSS npn13G2 Nx=3 selft=0                        ; 0.1 mA per unit
+XDIN FND FND FNS VSS npn13G2 Nx=3 selft=0
+XQIP1 FPS VBS EIP VSS npn13G2 Nx=1 selft=0 m=3                  ; 3 sink units
 XRIP1 EIP VSS VSS rppd w=1u l=1.7u b=0 m=3
-XQIN1 FNS VBS EIN VSS npn13G2 Nx=1 m=3
+XQIN1 FNS VBS EIN VSS npn13G2 Nx=1 selft=0 m=3
 XRIN1 EIN VSS VSS rppd w=1u l=1.7u b=0 m=3
 
 * ------------------------------------------------------------ CML driver
 * Load diode drops the collector rail by one Vbe, so the spine followers land
-* near VCC - 1.9 V. Current switches here and in the divider run without
-* self-heating (selft=0), because the kit's thermal node returns NaN in a
-* fully-off switch and stalls the operating point.
-XQTOP VCC VCC TOP VSS npn13G2 Nx=4                      ; 0.85 V at 2 mA
+* near VCC - 1.9 V. Every transistor of the clock buffer runs
+* without self-heating (selft=0), because the kit's thermal node returns NaN
+* in a switched-off device and stalls the operating point.
+XQTOP VCC VCC TOP VSS npn13G2 Nx=4 selft=0                      ; 0.85 V at 2 mA
 XRLP TOP CBP VSS rppd w=1.2u l=0.5u b=0                 ; 0.3 V swing at 2 mA
 XRLN TOP CBN VSS rppd w=1.2u l=0.5u b=0
 XQDP CBN FP TAIL VSS npn13G2 Nx=2 selft=0               ; 1 mA per unit when on
 XQDN CBP FN TAIL VSS npn13G2 Nx=2 selft=0
 
 XRTAIL TAIL TAILS VSS rsil w=2u l=55u b=0               ; 210 ohm, 0.4 V at 2 mA
-XQT1 TAILS VBS ET1 VSS npn13G2 Nx=1 m=7                 ; 20 sink units in three groups
+XQT1 TAILS VBS ET1 VSS npn13G2 Nx=1 selft=0 m=7                 ; 20 sink units in three groups
 XRT1 ET1 VSS VSS rppd w=1u l=1.7u b=0 m=7
-XQT2 TAILS VBS ET2 VSS npn13G2 Nx=1 m=7
+XQT2 TAILS VBS ET2 VSS npn13G2 Nx=1 selft=0 m=7
 XRT2 ET2 VSS VSS rppd w=1u l=1.7u b=0 m=7
-XQT3 TAILS VBS ET3 VSS npn13G2 Nx=1 m=6
+XQT3 TAILS VBS ET3 VSS npn13G2 Nx=1 selft=0 m=6
 XRT3 ET3 VSS VSS rppd w=1u l=1.7u b=0 m=6
 
 * ------------------------------------------------------------ spine followers
-XQCP VCC VCC COLP VSS npn13G2 Nx=2                      ; collector diode, Vce of XQSP near 1 V
-XQCN VCC VCC COLN VSS npn13G2 Nx=2
-XQSP COLP CBP CKP VSS npn13G2 Nx=3                      ; 2 mA into 14 clock bases and 150 fF
-XQSN COLN CBN CKN VSS npn13G2 Nx=3
+XQCP VCC VCC COLP VSS npn13G2 Nx=2 selft=0                      ; collector diode, Vce of XQSP near 1 V
+XQCN VCC VCC COLN VSS npn13G2 Nx=2 selft=0
+XQSP COLP CBP CKP VSS npn13G2 Nx=3 selft=0                      ; 2 mA into 14 clock bases and 150 fF
+XQSN COLN CBN CKN VSS npn13G2 Nx=3 selft=0
 
-XRSP CKP CKPS VSS rsil w=4u l=52u b=0                   ; 100 ohm, Vce protection
-XRSN CKN CKNS VSS rsil w=4u l=52u b=0
-XQSP1 CKPS VBS ESP1 VSS npn13G2 Nx=1 m=5                ; 20 sink units per side, sets the falling edge
+XRSP CKP CKPS VSS rsil w=4u l=145u b=0                  ; 254 ohm, Vce under 1.5 V at 3.465 V and 85 C
+XRSN CKN CKNS VSS rsil w=4u l=145u b=0
+XQSP1 CKPS VBS ESP1 VSS npn13G2 Nx=1 selft=0 m=5                ; 20 sink units per side, sets the falling edge
 XRSP1 ESP1 VSS VSS rppd w=1u l=1.7u b=0 m=5
-XQSP2 CKPS VBS ESP2 VSS npn13G2 Nx=1 m=5
+XQSP2 CKPS VBS ESP2 VSS npn13G2 Nx=1 selft=0 m=5
 XRSP2 ESP2 VSS VSS rppd w=1u l=1.7u b=0 m=5
-XQSP3 CKPS VBS ESP3 VSS npn13G2 Nx=1 m=5
+XQSP3 CKPS VBS ESP3 VSS npn13G2 Nx=1 selft=0 m=5
 XRSP3 ESP3 VSS VSS rppd w=1u l=1.7u b=0 m=5
-XQSP4 CKPS VBS ESP4 VSS npn13G2 Nx=1 m=5
+XQSP4 CKPS VBS ESP4 VSS npn13G2 Nx=1 selft=0 m=5
 XRSP4 ESP4 VSS VSS rppd w=1u l=1.7u b=0 m=5
-XQSN1 CKNS VBS ESN1 VSS npn13G2 Nx=1 m=5
+XQSN1 CKNS VBS ESN1 VSS npn13G2 Nx=1 selft=0 m=5
 XRSN1 ESN1 VSS VSS rppd w=1u l=1.7u b=0 m=5
-XQSN2 CKNS VBS ESN2 VSS npn13G2 Nx=1 m=5
+XQSN2 CKNS VBS ESN2 VSS npn13G2 Nx=1 selft=0 m=5
 XRSN2 ESN2 VSS VSS rppd w=1u l=1.7u b=0 m=5
-XQSN3 CKNS VBS ESN3 VSS npn13G2 Nx=1 m=5
+XQSN3 CKNS VBS ESN3 VSS npn13G2 Nx=1 selft=0 m=5
 XRSN3 ESN3 VSS VSS rppd w=1u l=1.7u b=0 m=5
-XQSN4 CKNS VBS ESN4 VSS npn13G2 Nx=1 m=5
+XQSN4 CKNS VBS ESN4 VSS npn13G2 Nx=1 selft=0 m=5
 XRSN4 ESN4 VSS VSS rppd w=1u l=1.7u b=0 m=5
 
 * ------------------------------------------------------------ divider master
@@ -77,9 +77,9 @@ XQA4 AP AN EAH VSS npn13G2 Nx=1 selft=0
 XQA5 EAT CBN TA VSS npn13G2 Nx=1 selft=0
 XQA6 EAH CBP TA VSS npn13G2 Nx=1 selft=0
 XRTA TA TAS VSS rsil w=1u l=130u b=0                    ; 1 kohm, Vce protection
-XQTA1 TAS VBS ETA1 VSS npn13G2 Nx=1 m=2                 ; 4 sink units in two groups
+XQTA1 TAS VBS ETA1 VSS npn13G2 Nx=1 selft=0 m=2                 ; 4 sink units in two groups
 XRTA1 ETA1 VSS VSS rppd w=1u l=1.7u b=0 m=2
-XQTA2 TAS VBS ETA2 VSS npn13G2 Nx=1 m=2
+XQTA2 TAS VBS ETA2 VSS npn13G2 Nx=1 selft=0 m=2
 XRTA2 ETA2 VSS VSS rppd w=1u l=1.7u b=0 m=2
 
 * ------------------------------------------------------------ divider slave
@@ -94,19 +94,19 @@ XQB4 BP BN EBH VSS npn13G2 Nx=1 selft=0
 XQB5 EBT CBP TB VSS npn13G2 Nx=1 selft=0
 XQB6 EBH CBN TB VSS npn13G2 Nx=1 selft=0
 XRTB TB TBS VSS rsil w=1u l=130u b=0
-XQTB1 TBS VBS ETB1 VSS npn13G2 Nx=1 m=2
+XQTB1 TBS VBS ETB1 VSS npn13G2 Nx=1 selft=0 m=2
 XRTB1 ETB1 VSS VSS rppd w=1u l=1.7u b=0 m=2
-XQTB2 TBS VBS ETB2 VSS npn13G2 Nx=1 m=2
+XQTB2 TBS VBS ETB2 VSS npn13G2 Nx=1 selft=0 m=2
 XRTB2 ETB2 VSS VSS rppd w=1u l=1.7u b=0 m=2
 
 * ------------------------------------------------------------ lane clock followers
-XQLP VCC BP LCKP VSS npn13G2 Nx=1                       ; 300 uA into one ecl2cmos and 50 fF
-XQLN VCC BN LCKN VSS npn13G2 Nx=1
+XQLP VCC BP LCKP VSS npn13G2 Nx=1 selft=0                       ; 300 uA into one ecl2cmos and 50 fF
+XQLN VCC BN LCKN VSS npn13G2 Nx=1 selft=0
 XRLP1 LCKP LCKPS VSS rsil w=0.5u l=300u b=0                ; 4.7 kohm, Vce under 1.5 V at -40 C
 XRLN1 LCKN LCKNS VSS rsil w=0.5u l=300u b=0
-XQLP1 LCKPS VBS ELP VSS npn13G2 Nx=1 m=3
+XQLP1 LCKPS VBS ELP VSS npn13G2 Nx=1 selft=0 m=3
 XRLP2 ELP VSS VSS rppd w=1u l=1.7u b=0 m=3
-XQLN1 LCKNS VBS ELN VSS npn13G2 Nx=1 m=3
+XQLN1 LCKNS VBS ELN VSS npn13G2 Nx=1 selft=0 m=3
 XRLN2 ELN VSS VSS rppd w=1u l=1.7u b=0 m=3
 
 .ends clkbuf

@@ -5,19 +5,19 @@
 .subckt ecl2cmos INP INN OUT VBS VCC VDD VSS
 
 * ------------------------------------------------------------ input pair
-* The pair runs without self-heating (selft=0), because the kit's thermal
-* node returns NaN in a fully-off switch and stalls the operating point.
+* The npn devices run without self-heating (selft=0), because the kit's
+* thermal node returns NaN in a fully-off switch and stalls the operating point.
 XQP   CP    INP  TAIL  VSS  npn13G2 Nx=1 selft=0
 XQN   CN    INN  TAIL  VSS  npn13G2 Nx=1 selft=0
 
 * 600 uA tail in three instances of two units. The tail sits near
 * VCC - 1.8 V, so rsil keeps the sinks under 1.5 V Vce at fast.
 XRT   TAIL  TAILS VSS  rsil w=1u l=55u b=0                ; 0.3 V at 600 uA
-XQT1  TAILS VBS  ET1   VSS  npn13G2 Nx=1 m=2
+XQT1  TAILS VBS  ET1   VSS  npn13G2 Nx=1 selft=0 m=2
 XRT1  ET1   VSS  VSS   rppd w=1u l=1.7u b=0 m=2
-XQT2  TAILS VBS  ET2   VSS  npn13G2 Nx=1 m=2
+XQT2  TAILS VBS  ET2   VSS  npn13G2 Nx=1 selft=0 m=2
 XRT2  ET2   VSS  VSS   rppd w=1u l=1.7u b=0 m=2
-XQT3  TAILS VBS  ET3   VSS  npn13G2 Nx=1 m=2
+XQT3  TAILS VBS  ET3   VSS  npn13G2 Nx=1 selft=0 m=2
 XRT3  ET3   VSS  VSS   rppd w=1u l=1.7u b=0 m=2
 
 * ------------------------------------------------------------ fold into VDD domain

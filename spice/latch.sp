@@ -7,66 +7,66 @@
 * A diode under each load keeps every data and hold transistor near one Vbe
 * of Vce, well inside 1.5 V at 3.465 V and -40 C.
 
-* The current switches run without self-heating (selft=0). The kit's
-* thermal node returns NaN in a fully-off switch and stalls the operating
-* point; each switch dissipates under 0.5 mW when on.
+* Every transistor runs without self-heating (selft=0). The kit's thermal
+* node returns NaN in a device whose current is switched off, which stalls
+* the operating point and the transient. None dissipates over 0.5 mW.
 
 * ---------------------------------------------------------------- master
 XRMT     VCC      mtop     VSS      rppd w=1u l=0.5u b=0      ; 200 ohm, sets the high level near VCC - 1 V
 XRMP     mtop     mp       VSS      rppd w=1u l=1.67u b=0     ; 500 ohm, 0.3 V swing
 XRMN     mtop     mn       VSS      rppd w=1u l=1.67u b=0
-XDMP     mp       mp       mpd      VSS      npn13G2 Nx=1
-XDMN     mn       mn       mnd      VSS      npn13G2 Nx=1
+XDMP     mp       mp       mpd      VSS      npn13G2 Nx=1 selft=0
+XDMN     mn       mn       mnd      VSS      npn13G2 Nx=1 selft=0
 XQM1     mnd      INP      mdata    VSS      npn13G2 Nx=1 selft=0
 XQM2     mpd      INN      mdata    VSS      npn13G2 Nx=1 selft=0
 XQM3     mnd      fmp      mhold    VSS      npn13G2 Nx=1 selft=0
 XQM4     mpd      fmn      mhold    VSS      npn13G2 Nx=1 selft=0
 XQM5     mdata    CKP      mtail    VSS      npn13G2 Nx=1 selft=0
 XQM6     mhold    CKN      mtail    VSS      npn13G2 Nx=1 selft=0
-XQTM1    mtail    VBS      etm1     VSS      npn13G2 Nx=3  ; 3 sink units, 300 uA
+XQTM1    mtail    VBS      etm1     VSS      npn13G2 Nx=3 selft=0  ; 3 sink units, 300 uA
 XRTM1    etm1     VSS      VSS      rppd w=3u l=1.7u b=0  ; 168 ohm, 50 mV
-XQTM4    mtail    VBS      etm4     VSS      npn13G2 Nx=3
+XQTM4    mtail    VBS      etm4     VSS      npn13G2 Nx=3 selft=0
 XRTM4    etm4     VSS      VSS      rppd w=3u l=1.7u b=0
 
 * ---------------------------------------------------------------- master followers
-XQFMP    VCC      mp       fmp      VSS      npn13G2 Nx=1
-XQFMN    VCC      mn       fmn      VSS      npn13G2 Nx=1
-XRSMP    fmp      fmps     VSS      rsil w=1u l=580u b=0      ; 4 kohm, Vce protection
-XRSMN    fmn      fmns     VSS      rsil w=1u l=580u b=0
-XQFMP1   fmps     VBS      efmp1    VSS      npn13G2 Nx=3  ; 3 sink units, 300 uA
+XQFMP    VCC      mp       fmp      VSS      npn13G2 Nx=1 selft=0
+XQFMN    VCC      mn       fmn      VSS      npn13G2 Nx=1 selft=0
+XRSMP    fmp      fmps     VSS      rsil w=1u l=725u b=0      ; 5 kohm, Vce protection at 3.465 V and -40 C
+XRSMN    fmn      fmns     VSS      rsil w=1u l=725u b=0
+XQFMP1   fmps     VBS      efmp1    VSS      npn13G2 Nx=3 selft=0  ; 3 sink units, 300 uA
 XRFMP1   efmp1    VSS      VSS      rppd w=3u l=1.7u b=0  ; 168 ohm, 50 mV
-XQFMN1   fmns     VBS      efmn1    VSS      npn13G2 Nx=3  ; 3 sink units, 300 uA
+XQFMN1   fmns     VBS      efmn1    VSS      npn13G2 Nx=3 selft=0  ; 3 sink units, 300 uA
 XRFMN1   efmn1    VSS      VSS      rppd w=3u l=1.7u b=0  ; 168 ohm, 50 mV
 
 * ---------------------------------------------------------------- slave
 XRST     VCC      stop     VSS      rppd w=1u l=0.5u b=0      ; 200 ohm, sets the high level near VCC - 1 V
 XRSP     stop     sp       VSS      rppd w=1u l=1.67u b=0     ; 500 ohm, 0.3 V swing
 XRSN     stop     sn       VSS      rppd w=1u l=1.67u b=0
-XDSP     sp       sp       spd      VSS      npn13G2 Nx=1
-XDSN     sn       sn       snd      VSS      npn13G2 Nx=1
+XDSP     sp       sp       spd      VSS      npn13G2 Nx=1 selft=0
+XDSN     sn       sn       snd      VSS      npn13G2 Nx=1 selft=0
 XQS1     snd      fmp      sdata    VSS      npn13G2 Nx=1 selft=0
 XQS2     spd      fmn      sdata    VSS      npn13G2 Nx=1 selft=0
 XQS3     snd      OUTP     shold    VSS      npn13G2 Nx=1 selft=0
 XQS4     spd      OUTN     shold    VSS      npn13G2 Nx=1 selft=0
 XQS5     sdata    CKN      stail    VSS      npn13G2 Nx=1 selft=0
 XQS6     shold    CKP      stail    VSS      npn13G2 Nx=1 selft=0
-XQTS1    stail    VBS      ets1     VSS      npn13G2 Nx=3  ; 3 sink units, 300 uA
+XQTS1    stail    VBS      ets1     VSS      npn13G2 Nx=3 selft=0  ; 3 sink units, 300 uA
 XRTS1    ets1     VSS      VSS      rppd w=3u l=1.7u b=0  ; 168 ohm, 50 mV
-XQTS4    stail    VBS      ets4     VSS      npn13G2 Nx=3
+XQTS4    stail    VBS      ets4     VSS      npn13G2 Nx=3 selft=0
 XRTS4    ets4     VSS      VSS      rppd w=3u l=1.7u b=0
 
 * ---------------------------------------------------------------- output followers
-XQFSP    VCC      sp       OUTP     VSS      npn13G2 Nx=1
-XQFSN    VCC      sn       OUTN     VSS      npn13G2 Nx=1
+XQFSP    VCC      sp       OUTP     VSS      npn13G2 Nx=1 selft=0
+XQFSN    VCC      sn       OUTN     VSS      npn13G2 Nx=1 selft=0
 XRSSP    OUTP     outps    VSS      rsil w=1u l=436u b=0      ; 3 kohm, Vce protection
 XRSSN    OUTN     outns    VSS      rsil w=1u l=436u b=0
-XQFSP1   outps    VBS      efsp1    VSS      npn13G2 Nx=2  ; 2 sink units, 200 uA
+XQFSP1   outps    VBS      efsp1    VSS      npn13G2 Nx=2 selft=0  ; 2 sink units, 200 uA
 XRFSP1   efsp1    VSS      VSS      rppd w=2u l=1.7u b=0  ; 252 ohm, 50 mV
-XQFSP3   outps    VBS      efsp3    VSS      npn13G2 Nx=2
+XQFSP3   outps    VBS      efsp3    VSS      npn13G2 Nx=2 selft=0
 XRFSP3   efsp3    VSS      VSS      rppd w=2u l=1.7u b=0
-XQFSN1   outns    VBS      efsn1    VSS      npn13G2 Nx=2  ; 2 sink units, 200 uA
+XQFSN1   outns    VBS      efsn1    VSS      npn13G2 Nx=2 selft=0  ; 2 sink units, 200 uA
 XRFSN1   efsn1    VSS      VSS      rppd w=2u l=1.7u b=0  ; 252 ohm, 50 mV
-XQFSN3   outns    VBS      efsn3    VSS      npn13G2 Nx=2
+XQFSN3   outns    VBS      efsn3    VSS      npn13G2 Nx=2 selft=0
 XRFSN3   efsn3    VSS      VSS      rppd w=2u l=1.7u b=0
 
 .ends latch
