@@ -73,9 +73,11 @@ signoff/pending.
    * - R8
      - medium
      - Converter-length runs and threshold sweeps exceed the CI aim.
-     - The converter starts from its operating point and stops at 38 ns;
-       short windows for power and stress; one DC sweep for thresholds.
-     - convert_cpu row; .ci/run prints its wall time
+     - The converter starts from its operating point and stops at 38 ns.
+       Power and stress take 5 ns windows, and the thresholds bench is one
+       DC sweep with a 4-minute budget.
+     - convert_cpu row (pending, 750 s at typical); .ci/run prints its wall
+       time
    * - R9
      - medium
      - A model without the clock path's delay samples at another phase and
@@ -111,6 +113,7 @@ signoff/pending.
      - The beta-helper bias loop is a feedback amplifier with no stability row.
      - A cap_cmim at the IREF node compensates the loop.
      - bias_stability row, full VB load, IREF source of 0 and 1 pF
+       (81 to 84 degrees, schematic, every corner)
    * - R15
      - medium
      - D_ODD changes on the LANE_CLK edge at which a user would capture it.

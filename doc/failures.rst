@@ -90,3 +90,22 @@ the fix was checked by rerunning the same bench.
        first 50 ps, in the bias helpers and later in a latch diode.
      - The default (trtol reduced to 1 while d_cosim is present) is kept,
        at the cost of a converter run of about 17 CPU minutes at typical.
+   * - converter, tree
+     - KLU lost the operating point of the tree bench at the fast corner
+       ("singular matrix", gmin and source stepping failed), and of one
+       threshold sample at the slow corner.
+     - The sparse solver for every bench but convert, which keeps KLU for
+       speed and has converged with it at typical and slow.
+   * - converter, stress
+     - The transient stops with "timestep too small" in a preamp input or
+       transimpedance transistor, at the fast corner near 2 to 10 ns and in
+       the stress bench at several corners. Raising itl4, trapezoidal
+       integration and self-heating off did not remove it. Looser vntol
+       (10 uV) and abstol (10 pA) let the 85 C stress run finish once.
+     - Not mended. The rows stand in signoff/pending with this reason.
+   * - thresholds
+     - With mismatch, the operating point of the sweep needs minutes
+       (gmin and source stepping fail, a transient operating point follows),
+       against 40 s planned for the bench.
+     - Not mended. The bench stops each run after 4 minutes, and
+       threshold_error stands in signoff/pending.
