@@ -76,7 +76,7 @@ signoff/pending.
      - The converter starts from its operating point and stops at 38 ns.
        Power and stress take 5 ns windows, and the thresholds bench is one
        DC sweep with a 4-minute budget.
-     - convert_cpu row (pending, 750 s at typical); .ci/run prints its wall
+     - convert_cpu row (pending, 875 s at typical in the run named in the README); .ci/run prints its wall
        time
    * - R9
      - medium
@@ -113,7 +113,7 @@ signoff/pending.
      - The beta-helper bias loop is a feedback amplifier with no stability row.
      - A cap_cmim at the IREF node compensates the loop.
      - bias_stability row, full VB load, IREF source of 0 and 1 pF
-       (81 to 84 degrees, schematic, every corner)
+       (81 to 84 degrees at the three corners, schematic, in the run named in the README)
    * - R15
      - medium
      - D_ODD changes on the LANE_CLK edge at which a user would capture it.

@@ -89,7 +89,8 @@ the fix was checked by rerunning the same bench.
        (xtrtol), the transient stopped with "timestep too small" within the
        first 50 ps, in the bias helpers and later in a latch diode.
      - The default (trtol reduced to 1 while d_cosim is present) is kept,
-       at the cost of a converter run of about 17 CPU minutes at typical.
+       at the cost of a converter run of 875 s at typical with KLU (sign-off run
+       named in the README).
    * - converter, tree
      - KLU lost the operating point of the tree bench at the fast corner
        ("singular matrix", gmin and source stepping failed), and of one
