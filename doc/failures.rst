@@ -110,3 +110,8 @@ the fix was checked by rerunning the same bench.
        against 40 s planned for the bench.
      - Not mended. The bench stops each run after 4 minutes, and
        threshold_error stands in signoff/pending.
+   * - Makefile
+     - make typ stopped before printing the codes, because signoff sim exits
+       1 when a row of the bench is missed (convert_cpu).
+     - The target prints the record after the simulation whatever its exit
+       status, and fails only when no record was written.
