@@ -9,8 +9,10 @@ HUBCAT design failures
 1 Failures and fixes
 ====================
 
-Each failure below was seen in a schematic simulation of the block named, and
-the fix was checked by rerunning the same bench.
+Each failure below was seen in a schematic simulation while designing, with
+signoff sim signoff/hubcat.toml on the bench of the block named at the corner
+that showed it, and the fix was checked by rerunning that bench. The figures
+of a fix that a row holds are those of the sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
