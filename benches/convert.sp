@@ -53,9 +53,10 @@ xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hub
 .nodeset v(xdut.b6p)={vdd-0.97} v(xdut.b6n)={vdd-1.25}
 
 .control
-save v(inp) v(inn) v(clkp) v(clkn) v(lane_clk) v(de0) v(de1) v(de2) v(do0) v(do1) v(do2)
-+ v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.clko)
+* Every node is kept for the forward-Vbc scan of the post script.
+set filetype=binary
 tran 5p 38n 0 25p
+write convert.raw
 linearize
 set wr_singlescale
 let vid = v(inp) - v(inn)

@@ -337,7 +337,7 @@ def _logical_lines(text):
 
 
 def npn_terminals(texts, top=""):
-    """(instance path, collector node, emitter node) of every npn13G2 in the flat
+    """(instance path, collector, base, emitter) of every npn13G2 in the flat
     circuit, with node names as ngspice gives them."""
     subcircuits, body, inside, control = {}, [], None, False
     for text in texts:
@@ -372,7 +372,7 @@ def npn_terminals(texts, top=""):
             here = f"{path}{name}"
             resolved = [mapping.get(node, node if node in ("0", "gnd") else f"{path}{node}") for node in nodes]
             if model == "npn13g2":
-                found.append((here, resolved[0], resolved[2]))
+                found.append((here, resolved[0], resolved[1], resolved[2]))
             elif model in subcircuits:
                 _, ports, inner = subcircuits[model]
                 if len(ports) != len(resolved):
@@ -405,25 +405,58 @@ def read_raw(path):
     return {name.lower(): values[:, k] for k, name in enumerate(names)}
 
 
-def vce_max(terminals, vectors):
-    """Largest collector-emitter voltage of the listed transistors, and where."""
+def _node_voltage(vectors, node):
+    if node in ("0", "gnd"):
+        return 0.0
+    for key in (f"v({node})", node):
+        if key in vectors:
+            return vectors[key]
+    raise MeasureError(f"node {node} was not saved")
 
-    def voltage(node):
-        if node in ("0", "gnd"):
-            return 0.0
-        for key in (f"v({node})", node):
-            if key in vectors:
-                return vectors[key]
-        raise MeasureError(f"node {node} was not saved")
 
+def _worst(terminals, vectors, voltage):
     worst = None
-    for name, collector, emitter in terminals:
-        peak = float(np.max(voltage(collector) - voltage(emitter)))
+    for terminal in terminals:
+        peak = float(np.max(voltage(terminal)))
         if worst is None or peak > worst[0]:
-            worst = (peak, name)
+            worst = (peak, terminal[0])
     if worst is None:
         raise MeasureError("no npn13G2 was found in the netlist")
     return worst
+
+
+def vce_max(terminals, vectors):
+    """Largest collector-emitter voltage of the listed transistors, and where."""
+    return _worst(terminals, vectors,
+                  lambda t: _node_voltage(vectors, t[1]) - _node_voltage(vectors, t[3]))
+
+
+# Bases on a bias line (VBQ, VBS) belong to current sinks, and the bias block
+# carries neither signal nor clock.
+BIAS_LINE = re.compile(r"(^|\.)vb[a-z]*$")
+
+
+def switching(terminals):
+    """The transistors that switch or carry signal or clock."""
+    return [t for t in terminals if not BIAS_LINE.search(t[2]) and ".xbias." not in f".{t[0]}"]
+
+
+def sinks(terminals):
+    """Current sinks: bases on a bias line, outside the bias block."""
+    return [t for t in terminals if BIAS_LINE.search(t[2]) and ".xbias." not in f".{t[0]}"]
+
+
+def vce_min(terminals, vectors):
+    """Least collector-emitter voltage of the listed transistors, and where."""
+    peak, name = _worst(terminals, vectors,
+                        lambda t: _node_voltage(vectors, t[3]) - _node_voltage(vectors, t[1]))
+    return -peak, name
+
+
+def vbc_max(terminals, vectors):
+    """Largest forward base-collector voltage of the listed transistors, and where."""
+    return _worst(terminals, vectors,
+                  lambda t: _node_voltage(vectors, t[2]) - _node_voltage(vectors, t[1]))
 
 
 # ---------------------------------------------------------------- bench posts
@@ -468,6 +501,9 @@ def post_convert(folder):
     print(f"enob = {enob(codes):.3f}")
     margin = capture_margin(time, [lane, lane_clocks[0]], list(raw), vdd)
     print(f"capture_margin_ps = {margin * 1e12:.1f}")
+    peak, name = vbc_max(switching(_transistors(folder)), read_raw(folder / "convert.raw"))
+    print(f"vbc_max_v = {peak:.4f}")
+    print(f"worst forward Vbc: {name}")
     print(f"cpu_s = {_cpu_seconds(folder / 'run.log'):.1f}")
 
 
@@ -498,15 +534,26 @@ def post_preamp(folder):
     print(f"pm_deg = {phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]):.1f}")
 
 
-def post_stress(folder):
+def _transistors(folder):
     texts = [(folder / name).read_text(errors="replace") for name in ("cells.spice", "run.sp") if (folder / name).is_file()]
     if len(texts) != 2:
         raise MeasureError("the deck or its cells are missing")
-    terminals = npn_terminals(texts)
-    peak, name = vce_max(terminals, read_raw(folder / "stress.raw"))
+    return npn_terminals(texts)
+
+
+def post_stress(folder):
+    terminals = _transistors(folder)
+    vectors = read_raw(folder / "stress.raw")
+    peak, name = vce_max(terminals, vectors)
     print(f"npn_count = {len(terminals)}")
     print(f"vce_max_v = {peak:.4f}")
     print(f"worst transistor: {name}")
+    least, name = vce_min(sinks(terminals), vectors)
+    print(f"sink_vce_min_v = {least:.4f}")
+    print(f"least sink: {name}")
+    peak, name = vbc_max(switching(terminals), vectors)
+    print(f"vbc_max_v = {peak:.4f}")
+    print(f"worst forward Vbc: {name}")
 
 
 POSTS = {"convert": post_convert, "tree": post_tree, "thresholds": post_thresholds,

@@ -7,10 +7,12 @@ HUBCAT stress bench
 
 .param vdd=3.465 vdd_logic=1.32
 
-* full scale at the pins, common mode at the top of its window
+* full scale at the pins, common mode at the top of its window; cmpin is
+* the pin common mode below VCC, and the source sits twice as far down
 .param fin=968.75e6
 .param apin={0.2*vdd/3.3}
-.param cmsrc={vdd-0.15}
+.param cmpin=0.075
+.param cmsrc={vdd-2*cmpin}
 
 * clock at its largest swing, 0.6 V p-p at the pins
 .param ckcm={vdd-0.3}

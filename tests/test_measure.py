@@ -276,24 +276,73 @@ class Files(unittest.TestCase):
 
 
 class Stress(unittest.TestCase):
-    def test_hierarchy_and_worst(self):
-        text = (CASES / "stress_netlist.sp").read_text()
-        terminals = measure.npn_terminals([text])
-        self.assertEqual(sorted(terminals), sorted([("xa.xq1", "c1", "xa.e"), ("xa.xq2", "xa.e", "0"),
-                                                     ("xb.xq1", "c2", "xb.e"), ("xb.xq2", "xb.e", "0")]))
-        vectors = {"v(c1)": np.array([3.0, 3.3]), "v(c2)": np.array([3.0, 3.1]),
-                   "v(xa.e)": np.array([2.0, 1.9]), "v(xb.e)": np.array([1.2, 1.0])}
-        peak, name = measure.vce_max(terminals, vectors)
+    def setUp(self):
+        self.terminals = measure.npn_terminals([(CASES / "stress_netlist.sp").read_text()])
+
+    def test_hierarchy(self):
+        self.assertEqual(sorted(self.terminals), sorted([
+            ("xa.xq1", "c1", "b1", "xa.e"), ("xa.xq2", "xa.e", "b1", "0"), ("xa.xq3", "c1", "vbs", "xa.s"),
+            ("xb.xq1", "c2", "b2", "xb.e"), ("xb.xq2", "xb.e", "b2", "0"), ("xb.xq3", "c2", "vbs", "xb.s"),
+            ("xbias.xq1", "vbs", "xbias.b1", "0")]))
+
+    def test_worst_vce_in_both_orders(self):
+        vectors = {"v(c1)": np.array([3.0, 3.3]), "v(c2)": np.array([3.0, 3.1]), "v(b1)": np.zeros(2),
+                   "v(b2)": np.zeros(2), "v(vbs)": np.zeros(2), "v(xa.s)": np.full(2, 3.0),
+                   "v(xb.s)": np.full(2, 3.0), "v(xa.e)": np.array([2.0, 1.9]), "v(xb.e)": np.array([1.2, 1.0])}
+        peak, name = measure.vce_max(self.terminals, vectors)
         self.assertAlmostEqual(peak, 2.1)
         self.assertEqual(name, "xb.xq1")
         vectors["v(c1)"], vectors["v(c2)"] = vectors["v(c2)"] + 0.9, vectors["v(c1)"] - 0.9
-        peak, name = measure.vce_max(terminals, vectors)
+        peak, name = measure.vce_max(self.terminals, vectors)
         self.assertAlmostEqual(peak, 2.1)
         self.assertEqual(name, "xa.xq1")
 
+    def test_switching_leaves_out_sinks_and_bias(self):
+        names = sorted(t[0] for t in measure.switching(self.terminals))
+        self.assertEqual(names, ["xa.xq1", "xa.xq2", "xb.xq1", "xb.xq2"])
+
+    def test_forward_vbc_in_both_orders(self):
+        # xa.xq2 has its collector on xa.e; the sinks (xq3) see 3 V of forward
+        # Vbc here, which the row must not count.
+        vectors = {"v(c1)": np.array([2.0, 2.0]), "v(c2)": np.array([2.0, 2.0]),
+                   "v(b1)": np.array([1.5, 2.3]), "v(b2)": np.array([2.5, 1.0]),
+                   "v(xa.e)": np.array([2.2, 2.2]), "v(xb.e)": np.array([2.9, 2.9]), "v(vbs)": np.full(2, 5.0)}
+        peak, name = measure.vbc_max(measure.switching(self.terminals), vectors)
+        self.assertAlmostEqual(peak, 0.5)
+        self.assertEqual(name, "xb.xq1")
+        vectors["v(b1)"], vectors["v(b2)"] = vectors["v(b2)"], vectors["v(b1)"]
+        peak, name = measure.vbc_max(measure.switching(self.terminals), vectors)
+        self.assertAlmostEqual(peak, 0.5)
+        self.assertEqual(name, "xa.xq1")
+
+    def test_reverse_bias_is_negative(self):
+        vectors = {"v(c1)": np.full(2, 3.0), "v(c2)": np.full(2, 3.0), "v(b1)": np.full(2, 2.2),
+                   "v(b2)": np.full(2, 2.4), "v(xa.e)": np.full(2, 2.9), "v(xb.e)": np.full(2, 2.9)}
+        peak, name = measure.vbc_max(measure.switching(self.terminals), vectors)
+        self.assertAlmostEqual(peak, -0.5)
+        self.assertEqual(name, "xb.xq2")
+
+    def test_least_sink_vce_in_both_orders(self):
+        vectors = {"v(c1)": np.array([2.0, 0.9]), "v(c2)": np.array([1.0, 2.0]),
+                   "v(xa.s)": np.full(2, 0.5), "v(xb.s)": np.full(2, 0.4), "v(vbs)": np.full(2, 0.0)}
+        self.assertEqual(sorted(t[0] for t in measure.sinks(self.terminals)), ["xa.xq3", "xb.xq3"])
+        least, name = measure.vce_min(measure.sinks(self.terminals), vectors)
+        self.assertAlmostEqual(least, 0.4)
+        self.assertEqual(name, "xa.xq3")
+        vectors["v(c1)"], vectors["v(c2)"] = vectors["v(c2)"] + 1.0, vectors["v(c1)"]
+        least, name = measure.vce_min(measure.sinks(self.terminals), vectors)
+        self.assertAlmostEqual(least, 0.5)
+        self.assertEqual(name, "xb.xq3")
+
     def test_unsaved_node_fails(self):
         with self.assertRaises(measure.MeasureError):
-            measure.vce_max([("xq", "c", "e")], {"v(c)": np.zeros(2)})
+            measure.vce_max([("xq", "c", "b", "e")], {"v(c)": np.zeros(2)})
+        with self.assertRaises(measure.MeasureError):
+            measure.vbc_max([("xq", "c", "b", "e")], {"v(c)": np.zeros(2)})
+
+    def test_no_transistor_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.vbc_max([], {"v(c)": np.zeros(2)})
 
 
 if __name__ == "__main__":
