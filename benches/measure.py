@@ -556,11 +556,32 @@ def post_stress(folder):
     print(f"worst forward Vbc: {name}")
 
 
+def save_commands(folder):
+    """An ngspice script that saves the terminals of every npn13G2 and lists
+    them in the variable npn_nodes, so that a long transient writes these
+    nodes alone rather than every inner node of the kit's devices."""
+    nodes = sorted({node for terminal in _transistors(folder) for node in terminal[1:]} - {"0", "gnd"})
+    lines = ["*ng_script", "set npn_nodes = ( )"]
+    for start in range(0, len(nodes), 16):
+        lines.append("set npn_nodes = ( $npn_nodes " + " ".join(f"v({node})" for node in nodes[start:start + 16]) + " )")
+    lines.append("save $npn_nodes")
+    return "\n".join(lines) + "\n"
+
+
 POSTS = {"convert": post_convert, "tree": post_tree, "thresholds": post_thresholds,
          "regen": post_regen, "preamp": post_preamp, "stress": post_stress}
 
 
 def main(argv):
+    if len(argv) == 3 and argv[1] == "saves":
+        # ngspice's shell command takes > as its own redirection, so the
+        # script is written here
+        try:
+            Path(argv[2], "saves.cmd").write_text(save_commands(Path(argv[2])))
+        except MeasureError as error:
+            print(f"error: saves: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 2 or argv[1] not in POSTS:
         print(f"usage: measure.py {'|'.join(POSTS)}", file=sys.stderr)
         return 2

@@ -47,9 +47,12 @@ xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hub
 .nodeset v(xdut.b6p)={vdd-0.97} v(xdut.b6n)={vdd-1.25}
 
 .control
+* Keep the terminals of every npn13G2 and no inner node of the kit's devices
+shell python3 $ROOT/benches/measure.py saves .
+source saves.cmd
 set filetype=binary
 tran 5p 5n 0 25p
-write stress.raw
+write stress.raw $npn_nodes
 rusage time
 .endc
 

@@ -340,6 +340,23 @@ class Stress(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.vbc_max([("xq", "c", "b", "e")], {"v(c)": np.zeros(2)})
 
+    def test_save_script_lists_every_terminal(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "cells.spice").write_text((CASES / "stress_netlist.sp").read_text())
+            Path(folder, "run.sp").write_text("* deck\n")
+            script = measure.save_commands(Path(folder)).splitlines()
+            self.assertEqual(script[0], "*ng_script")
+            self.assertEqual(script[-1], "save $npn_nodes")
+            words = " ".join(script).split()
+            for node in ("c1", "c2", "b1", "b2", "xa.e", "xb.e", "xa.s", "xb.s", "vbs", "xbias.b1"):
+                self.assertIn(f"v({node})", words)
+            self.assertNotIn("v(0)", words)
+
+    def test_save_script_without_deck_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.save_commands(Path(folder))
+
     def test_no_transistor_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.vbc_max([], {"v(c)": np.zeros(2)})
