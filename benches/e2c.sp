@@ -11,7 +11,7 @@ e2c: clock buffer, divider and ECL to CMOS converters
 .include ../spice/latch.sp
 .include ../spice/clkbuf.sp
 .include ../spice/ecl2cmos.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ------------------------------------------------------------ supplies
 VCC     VCC     0  {vdd}
@@ -24,9 +24,11 @@ IREF    VCC     IREF  100u
 XBIAS IREF VBQ VBS VCC 0 bias
 
 * ------------------------------------------------------------ clock source
-* 2 GHz, 0.8 V p-p differential open circuit, so 0.4 V p-p at the pins
-VSP SP 0 PULSE({vdd} {vdd-0.4} 0 20p 20p 230p 500p)
-VSN SN 0 PULSE({vdd-0.4} {vdd} 0 20p 20p 230p 500p)
+* 2 GHz, twice clkpp open circuit, so clkpp differential p-p at the pins.
+* The control block reruns the deck at 0.3 V and 0.6 V.
+.param clkpp=0.4
+VSP SP 0 PULSE({vdd} {vdd-clkpp} 0 20p 20p 230p 500p)
+VSN SN 0 PULSE({vdd-clkpp} {vdd} 0 20p 20p 230p 500p)
 RSP SP CLKP 50
 RSN SN CLKN 50
 XTERM CLKP CLKN VCC 0 term
@@ -93,18 +95,106 @@ XFO CLKON CLKO VDD 0 sg13g2_inv_1
 * first transient step.
 .nodeset v(xclk.bp)={vdd-0.15} v(xclk.bn)={vdd-0.45} v(xclk.ap)={vdd-0.15} v(xclk.an)={vdd-0.45}
 
+* Converters decided as the lane clocks, so that Newton iteration reaches
+* the divider's state rather than its balanced point
+.nodeset v(xeven.cp)={vdd-1.9} v(xeven.cn)={vdd-1.35} v(xeven.x)=0.1 v(clke)={vdd_logic}
+.nodeset v(xodd.cp)={vdd-1.35} v(xodd.cn)={vdd-1.9} v(xodd.x)={vdd_logic} v(clko)=0
+
 .save v(ckp7) v(ckn7) v(lckp) v(lckn) v(clke) v(clko) v(vdd)
 .save i(vccclk) i(vcce2c) i(vdde2c)
 .save v(xeven.fp) v(xeven.fn) v(xeven.pd) v(xeven.x)
 .save v(xodd.fp) v(xodd.fn) v(xodd.pd) v(xodd.x)
+.save v(clkp) v(clkn) v(vccb) v(vcce)
+.save v(xclk.fp) v(xclk.fn) v(xclk.cbp) v(xclk.cbn) v(xclk.colp) v(xclk.coln)
+.save v(xclk.ap) v(xclk.an) v(xclk.bp) v(xclk.bn)
+.save v(xclk.eat) v(xclk.eah) v(xclk.ebt) v(xclk.ebh)
+.save v(xeven.col) v(xeven.bp) v(xeven.bn) v(xeven.cp) v(xeven.cn)
+.save v(xodd.col) v(xodd.bp) v(xodd.bn) v(xodd.cp) v(xodd.cn)
 
 .control
-tran 1p 6n 0 2p
+let fail = 0
+let none = -1e9
+
+* ------------------------------------------------------------ clock swings
+* The last run is the nominal 0.4 V, whose plot the measures below read.
+let clk_fwd = none
+let e2c_fwd = none
+let lane_min = 1
+let lane_max = 0
+foreach pp 0.3 0.6 0.4
+  alterparam clkpp=$pp
+  reset
+  tran 1p 6n 0 2p
+
+  * forward Vbc of every switching npn, clock buffer then converters
+  let fwd_qip = v(clkp) - v(vccb)
+  let fwd_qin = v(clkn) - v(vccb)
+  let fwd_qdp = v(xclk.fp) - v(xclk.cbn)
+  let fwd_qdn = v(xclk.fn) - v(xclk.cbp)
+  let fwd_qsp = v(xclk.cbp) - v(xclk.colp)
+  let fwd_qsn = v(xclk.cbn) - v(xclk.coln)
+  let fwd_qa1 = v(xclk.bn) - v(xclk.an)
+  let fwd_qa2 = v(xclk.bp) - v(xclk.ap)
+  let fwd_qa3 = v(xclk.ap) - v(xclk.an)
+  let fwd_qa4 = v(xclk.an) - v(xclk.ap)
+  let fwd_qa5 = v(xclk.cbn) - v(xclk.eat)
+  let fwd_qa6 = v(xclk.cbp) - v(xclk.eah)
+  let fwd_qb1 = v(xclk.ap) - v(xclk.bn)
+  let fwd_qb2 = v(xclk.an) - v(xclk.bp)
+  let fwd_qb3 = v(xclk.bp) - v(xclk.bn)
+  let fwd_qb4 = v(xclk.bn) - v(xclk.bp)
+  let fwd_qb5 = v(xclk.cbp) - v(xclk.ebt)
+  let fwd_qb6 = v(xclk.cbn) - v(xclk.ebh)
+  let fwd_qlp = v(xclk.bp) - v(vccb)
+  let fwd_qln = v(xclk.bn) - v(vccb)
+  foreach name fwd_qip fwd_qin fwd_qdp fwd_qdn fwd_qsp fwd_qsn fwd_qa1 fwd_qa2 fwd_qa3 fwd_qa4 fwd_qa5 fwd_qa6 fwd_qb1 fwd_qb2 fwd_qb3 fwd_qb4 fwd_qb5 fwd_qb6 fwd_qlp fwd_qln
+    let peak = vecmax($name)
+    if peak > clk_fwd
+      let clk_fwd = peak
+    end
+  end
+
+  let fwd_even_qfp = v(lckp) - v(xeven.col)
+  let fwd_even_qfn = v(lckn) - v(xeven.col)
+  let fwd_even_qp = v(xeven.bp) - v(xeven.cp)
+  let fwd_even_qn = v(xeven.bn) - v(xeven.cn)
+  let fwd_odd_qfp = v(lckn) - v(xodd.col)
+  let fwd_odd_qfn = v(lckp) - v(xodd.col)
+  let fwd_odd_qp = v(xodd.bp) - v(xodd.cp)
+  let fwd_odd_qn = v(xodd.bn) - v(xodd.cn)
+  foreach name fwd_even_qfp fwd_even_qfn fwd_even_qp fwd_even_qn fwd_odd_qfp fwd_odd_qfn fwd_odd_qp fwd_odd_qn
+    let peak = vecmax($name)
+    if peak > e2c_fwd
+      let e2c_fwd = peak
+    end
+  end
+
+  * the lane clock must toggle on every second clock edge
+  let lane = v(lckp) - v(lckn)
+  let t_lane1 = none
+  let t_lane2 = none
+  let t_lane3 = none
+  meas tran t_lane1 when lane=0 rise=1 from=2.9n
+  meas tran t_lane2 when lane=0 rise=2 from=2.9n
+  meas tran t_lane3 when lane=0 rise=3 from=2.9n
+  if t_lane3 = none
+    echo lane clock at $pp V p-p does not toggle
+    let fail = fail + 1
+  else
+    foreach period t_lane2-t_lane1 t_lane3-t_lane2
+      let span = $period
+      if span < lane_min
+        let lane_min = span
+      end
+      if span > lane_max
+        let lane_max = span
+      end
+    end
+  end
+end
 
 * ------------------------------------------------------------ measures
 * Every measure starts from a sentinel, so a failed one is caught below.
-let fail = 0
-let none = -1e9
 let vddl = none
 let vhigh = none
 let vlow = none
@@ -198,6 +288,12 @@ if fail = 0
   echo clkbuf_ma = $&clkbuf_ma
   echo e2c_vcc_ma = $&e2c_vcc_ma
   echo e2c_vdd_ma = $&e2c_vdd_ma
+  let lane_min_ps = 1e12 * lane_min
+  let lane_max_ps = 1e12 * lane_max
+  echo lane_period_min_ps = $&lane_min_ps
+  echo lane_period_max_ps = $&lane_max_ps
+  echo clk_fwd_vbc_v = $&clk_fwd
+  echo e2c_fwd_vbc_v = $&e2c_fwd
 else
   echo e2c: $&fail measures failed, no figures printed
 end

@@ -4,16 +4,25 @@
 
 .subckt clkbuf CLKP CLKN CKP CKN LCKP LCKN VBS VCC VSS
 
-* ------------------------------------------------------------ input followers
-XQIP VCC CLKP FP VSS npn13G2 Nx=1 selft=0                       ; 300 uA, drives one CML base
-XQIN VCC CLKN FN VSS npn13G2 Nx=1 selft=0
+* Every transistor runs without self-heating (selft=0). The largest
+* dissipation in the design is about 1 mW a device (1.5 K of rise), while the
+* kit's thermal node returns NaN at the first Newton step and in switched-off
+* devices, which sends the operating point into gmin stepping and stalls
+* transients.
 
-* The follower emitters sit near VCC - 0.8 V, so each sink is fed through
-* a diode and rsil. The diode takes the cold end and the rsil the hot end,
-* so the sink stays under 1.5 V Vce at 3.465 V from -40 C to 85 C.
-XRIP FP FPD VSS rsil w=0.5u l=112u b=0                  ; 1.75 kohm, 0.52 V at 300 uA
-XRIN FN FND VSS rsil w=0.5u l=112u b=0
-XDIP FPD FPD FPS VSS npn13G2 Nx=3 selft=0                        ; 0.1 mA per unit
+* ------------------------------------------------------------ input followers
+XQIP VCC CLKP FE VSS npn13G2 Nx=1 selft=0                       ; 300 uA, drives one CML base
+XQIN VCC CLKN GE VSS npn13G2 Nx=1 selft=0
+
+* The CML bases sit 0.15 V under the follower emitters, so the driver keeps
+* a reverse Vbc at the largest clock swing. The capacitor bypasses the step.
+XRFP FE FP VSS rppd w=1u l=1.7u b=0                     ; 505 ohm, 0.15 V at 300 uA
+XRFN GE FN VSS rppd w=1u l=1.7u b=0
+XCFP FE FP cap_cmim w=7u l=7u                           ; 75 fF
+XCFN GE FN cap_cmim w=7u l=7u
+XRIP FP FPD VSS rppd w=1u l=6.6u b=0                    ; 1.78 kohm, 0.53 V
+XRIN FN FND VSS rppd w=1u l=6.6u b=0
+XDIP FPD FPD FPS VSS npn13G2 Nx=3 selft=0                       ; 0.1 mA per unit
 XDIN FND FND FNS VSS npn13G2 Nx=3 selft=0
 XQIP1 FPS VBS EIP VSS npn13G2 Nx=1 selft=0 m=3                  ; 3 sink units
 XRIP1 EIP VSS VSS rppd w=1u l=1.7u b=0 m=3
@@ -22,16 +31,16 @@ XRIN1 EIN VSS VSS rppd w=1u l=1.7u b=0 m=3
 
 * ------------------------------------------------------------ CML driver
 * Load diode drops the collector rail by one Vbe, so the spine followers land
-* near VCC - 1.9 V. Every transistor of the clock buffer runs
-* without self-heating (selft=0), because the kit's thermal node returns NaN
-* in a switched-off device and stalls the operating point.
+* near VCC - 1.9 V.
 XQTOP VCC VCC TOP VSS npn13G2 Nx=4 selft=0                      ; 0.85 V at 2 mA
 XRLP TOP CBP VSS rppd w=1.2u l=0.5u b=0                 ; 0.3 V swing at 2 mA
 XRLN TOP CBN VSS rppd w=1.2u l=0.5u b=0
 XQDP CBN FP TAIL VSS npn13G2 Nx=2 selft=0               ; 1 mA per unit when on
 XQDN CBP FN TAIL VSS npn13G2 Nx=2 selft=0
 
-XRTAIL TAIL TAILS VSS rsil w=2u l=55u b=0               ; 210 ohm, 0.4 V at 2 mA
+* rppd rather than a diode, because the tail sits two cold Vbe under VCC and
+* a third would leave the sinks saturated when slow and cold.
+XRTAIL TAIL TAILS VSS rppd w=6u l=6.5u b=0              ; 290 ohm, 0.58 V at 2 mA
 XQT1 TAILS VBS ET1 VSS npn13G2 Nx=1 selft=0 m=7                 ; 20 sink units in three groups
 XRT1 ET1 VSS VSS rppd w=1u l=1.7u b=0 m=7
 XQT2 TAILS VBS ET2 VSS npn13G2 Nx=1 selft=0 m=7
@@ -45,8 +54,10 @@ XQCN VCC VCC COLN VSS npn13G2 Nx=2 selft=0
 XQSP COLP CBP CKP VSS npn13G2 Nx=3 selft=0                      ; 2 mA into 14 clock bases and 150 fF
 XQSN COLN CBN CKN VSS npn13G2 Nx=3 selft=0
 
-XRSP CKP CKPS VSS rsil w=4u l=145u b=0                  ; 254 ohm, Vce under 1.5 V at 3.465 V and 85 C
-XRSN CKN CKNS VSS rsil w=4u l=145u b=0
+* Plain rppd here, because the spine spans about 1 V over corners and a diode
+* would leave the sinks at 0.2 V when slow and cold.
+XRSP CKP CKPS VSS rppd w=6u l=6.1u b=0                  ; 275 ohm, 0.55 V at 2 mA
+XRSN CKN CKNS VSS rppd w=6u l=6.1u b=0
 XQSP1 CKPS VBS ESP1 VSS npn13G2 Nx=1 selft=0 m=5                ; 20 sink units per side, sets the falling edge
 XRSP1 ESP1 VSS VSS rppd w=1u l=1.7u b=0 m=5
 XQSP2 CKPS VBS ESP2 VSS npn13G2 Nx=1 selft=0 m=5
@@ -76,7 +87,7 @@ XQA3 AN AP EAH VSS npn13G2 Nx=1 selft=0
 XQA4 AP AN EAH VSS npn13G2 Nx=1 selft=0
 XQA5 EAT CBN TA VSS npn13G2 Nx=1 selft=0
 XQA6 EAH CBP TA VSS npn13G2 Nx=1 selft=0
-XRTA TA TAS VSS rsil w=1u l=130u b=0                    ; 1 kohm, Vce protection
+XDTA TA TA TAS VSS npn13G2 Nx=2 selft=0                         ; level shift
 XQTA1 TAS VBS ETA1 VSS npn13G2 Nx=1 selft=0 m=2                 ; 4 sink units in two groups
 XRTA1 ETA1 VSS VSS rppd w=1u l=1.7u b=0 m=2
 XQTA2 TAS VBS ETA2 VSS npn13G2 Nx=1 selft=0 m=2
@@ -93,7 +104,7 @@ XQB3 BN BP EBH VSS npn13G2 Nx=1 selft=0
 XQB4 BP BN EBH VSS npn13G2 Nx=1 selft=0
 XQB5 EBT CBP TB VSS npn13G2 Nx=1 selft=0
 XQB6 EBH CBN TB VSS npn13G2 Nx=1 selft=0
-XRTB TB TBS VSS rsil w=1u l=130u b=0
+XDTB TB TB TBS VSS npn13G2 Nx=2 selft=0
 XQTB1 TBS VBS ETB1 VSS npn13G2 Nx=1 selft=0 m=2
 XRTB1 ETB1 VSS VSS rppd w=1u l=1.7u b=0 m=2
 XQTB2 TBS VBS ETB2 VSS npn13G2 Nx=1 selft=0 m=2
@@ -102,8 +113,10 @@ XRTB2 ETB2 VSS VSS rppd w=1u l=1.7u b=0 m=2
 * ------------------------------------------------------------ lane clock followers
 XQLP VCC BP LCKP VSS npn13G2 Nx=1 selft=0                       ; 300 uA into one ecl2cmos and 50 fF
 XQLN VCC BN LCKN VSS npn13G2 Nx=1 selft=0
-XRLP1 LCKP LCKPS VSS rsil w=0.5u l=300u b=0                ; 4.7 kohm, Vce under 1.5 V at -40 C
-XRLN1 LCKN LCKNS VSS rsil w=0.5u l=300u b=0
+XRLP1 LCKP LCKPD VSS rppd w=1u l=6.6u b=0              ; 1.78 kohm, 0.53 V
+XRLN1 LCKN LCKND VSS rppd w=1u l=6.6u b=0
+XDLP LCKPD LCKPD LCKPS VSS npn13G2 Nx=3 selft=0
+XDLN LCKND LCKND LCKNS VSS npn13G2 Nx=3 selft=0
 XQLP1 LCKPS VBS ELP VSS npn13G2 Nx=1 selft=0 m=3
 XRLP2 ELP VSS VSS rppd w=1u l=1.7u b=0 m=3
 XQLN1 LCKNS VBS ELN VSS npn13G2 Nx=1 selft=0 m=3
