@@ -475,12 +475,41 @@ def _corner_number(name):
     return float(value)
 
 
+def stepping(text):
+    """Number of times the operating point fell back to gmin or source stepping."""
+    return len(re.findall(r"^.*starting .*(?:gmin|source) stepping", text, re.I | re.M))
+
+
+def least_split(vectors, pairs):
+    """Least |P - N| at the first time point over the listed node pairs, and
+    the pair, to show that every latch starts decided."""
+    worst = None
+    for positive, negative in pairs:
+        split = abs(float(_node_voltage(vectors, positive)[0] - _node_voltage(vectors, negative)[0]))
+        if worst is None or split < worst[0]:
+            worst = (split, positive)
+    if worst is None:
+        raise MeasureError("no latch output pair was given")
+    return worst
+
+
+def _run_log(folder):
+    path = folder / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    return path.read_text(errors="replace")
+
+
 def _cpu_seconds(log):
     text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
     found = re.findall(r"Total (?:CPU|analysis) time \(seconds\) = (\S+)", text)
     if not found:
         raise MeasureError(f"{log} states no CPU time")
     return float(found[-1])
+
+
+# Slave outputs of the seven latches and the divider's slave in the converter
+SLAVE_OUTPUTS = [(f"xdut.b{k}p", f"xdut.b{k}n") for k in range(7)] + [("xdut.xfront.xclk.bp", "xdut.xfront.xclk.bn")]
 
 
 def post_convert(folder):
@@ -501,9 +530,14 @@ def post_convert(folder):
     print(f"enob = {enob(codes):.3f}")
     margin = capture_margin(time, [lane, lane_clocks[0]], list(raw), vdd)
     print(f"capture_margin_ps = {margin * 1e12:.1f}")
-    peak, name = vbc_max(switching(_transistors(folder)), read_raw(folder / "convert.raw"))
+    vectors = read_raw(folder / "convert.raw")
+    peak, name = vbc_max(switching(_transistors(folder)), vectors)
     print(f"vbc_max_v = {peak:.4f}")
     print(f"worst forward Vbc: {name}")
+    split, name = least_split(vectors, SLAVE_OUTPUTS)
+    print(f"start_split_mv = {split * 1e3:.1f}")
+    print(f"least split at the start: {name}")
+    print(f"op_stepping = {stepping(_run_log(folder))}")
     print(f"cpu_s = {_cpu_seconds(folder / 'run.log'):.1f}")
 
 
@@ -522,6 +556,7 @@ def post_thresholds(folder):
     print(f"lsb_mv = {step * 1e3:.3f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"error_lsb = {np.max(np.abs(error)):.4f}")
+    print(f"op_stepping = {stepping(_run_log(folder))}")
 
 
 def post_regen(folder):

@@ -117,3 +117,29 @@ of a fix that a row holds are those of the sign-off run named in the README.
        1 when a row of the bench is missed (convert_cpu).
      - The target prints the record after the simulation whatever its exit
        status, and fails only when no record was written.
+   * - ecl2cmos
+     - The input pair saturated (Vbc +0.7 to +0.88 V), because its collectors
+       sat an hv PMOS Vsg under VCC and its bases at the latch high level.
+       Emitter followers inside the cell then sat at 1.7 to 2.0 V Vce with
+       their collectors on VCC.
+     - The followers share one diode-connected npn13G2 as their collector,
+       which brings them to 0.93 to 1.3 V Vce (e2c bench at the five
+       corners and crossings, schematic).
+   * - clkbuf
+     - A diode between the CML tail and its sinks left the sinks at 0.09 to
+       0.18 V Vce at slow and -40 C, because the tail already sits two cold
+       Vbe under VCC.
+     - A 0.58 V rppd shift holds the sinks between 0.44 V (slow, -40 C) and
+       1.22 V (fast). The spine sinks use rppd for the same reason.
+   * - clkbuf, ecl2cmos
+     - With the new converters on the lane clocks, Newton iteration failed
+       and gmin stepping settled the divider at its balanced point, so the
+       lane clocks started metastable.
+     - Nodesets on the converters' fold and comparator nodes that agree with
+       the divider's nodeset.
+   * - ecl2cmos
+     - With followers ahead of the pair, the tail sits three cold Vbe under
+       the latch high level, and its sinks ran at 0.11 to 0.34 V Vce at
+       3.135 V and -40 C.
+     - See the third attempt on the converter's delay in
+       runs/2026-12-22-e2c-attempts.md.

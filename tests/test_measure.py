@@ -233,6 +233,35 @@ class Stability(unittest.TestCase):
             measure.phase_margin(frequency, loop)
 
 
+class OperatingPoint(unittest.TestCase):
+    LOG = """Using SPARSE 1.3 as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+Note: Starting source stepping
+"""
+
+    def test_counts_each_fallback(self):
+        self.assertEqual(measure.stepping(self.LOG), 3)
+        self.assertEqual(measure.stepping("Using KLU\nNo. of Data Rows : 201\n"), 0)
+
+    def test_least_split_in_both_orders(self):
+        vectors = {"v(a)": np.array([2.3, 2.0]), "v(b)": np.array([2.0, 2.3]),
+                   "v(c)": np.array([2.0, 2.3]), "v(d)": np.array([2.26, 2.0])}
+        split, name = measure.least_split(vectors, [("a", "b"), ("c", "d")])
+        self.assertAlmostEqual(split, 0.26)
+        self.assertEqual(name, "c")
+        vectors["v(d)"] = np.array([2.4, 2.0])
+        split, name = measure.least_split(vectors, [("a", "b"), ("c", "d")])
+        self.assertAlmostEqual(split, 0.3)
+        self.assertEqual(name, "a")
+
+    def test_unsaved_pair_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.least_split({"v(a)": np.zeros(2)}, [("a", "b")])
+
+
 class Files(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
