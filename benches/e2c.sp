@@ -97,19 +97,18 @@ XFO CLKON CLKO VDD 0 sg13g2_inv_1
 
 * Converters decided as the lane clocks, so that Newton iteration reaches
 * the divider's state rather than its balanced point
-.nodeset v(xeven.cp)={vdd-1.9} v(xeven.cn)={vdd-1.35} v(xeven.x)=0.1 v(clke)={vdd_logic}
-.nodeset v(xodd.cp)={vdd-1.35} v(xodd.cn)={vdd-1.9} v(xodd.x)={vdd_logic} v(clko)=0
+.nodeset v(clke)={vdd_logic} v(clko)=0
 
 .save v(ckp7) v(ckn7) v(lckp) v(lckn) v(clke) v(clko) v(vdd)
 .save i(vccclk) i(vcce2c) i(vdde2c)
-.save v(xeven.fp) v(xeven.fn) v(xeven.pd) v(xeven.x)
-.save v(xodd.fp) v(xodd.fn) v(xodd.pd) v(xodd.x)
+.save v(xeven.fp) v(xeven.fn) v(xeven.pd)
+.save v(xodd.fp) v(xodd.fn) v(xodd.pd)
 .save v(clkp) v(clkn) v(vccb) v(vcce)
 .save v(xclk.fp) v(xclk.fn) v(xclk.cbp) v(xclk.cbn) v(xclk.colp) v(xclk.coln)
 .save v(xclk.ap) v(xclk.an) v(xclk.bp) v(xclk.bn)
 .save v(xclk.eat) v(xclk.eah) v(xclk.ebt) v(xclk.ebh)
-.save v(xeven.col) v(xeven.bp) v(xeven.bn) v(xeven.cp) v(xeven.cn)
-.save v(xodd.col) v(xodd.bp) v(xodd.bn) v(xodd.cp) v(xodd.cn)
+.save v(xeven.cp) v(xeven.cn) v(xeven.tail) v(xeven.ts) v(xeven.g1) v(xeven.g2)
+.save v(xodd.cp) v(xodd.cn) v(xodd.tail) v(xodd.ts) v(xodd.g1) v(xodd.g2)
 
 .control
 let fail = 0
@@ -154,15 +153,11 @@ foreach pp 0.3 0.6 0.4
     end
   end
 
-  let fwd_even_qfp = v(lckp) - v(xeven.col)
-  let fwd_even_qfn = v(lckn) - v(xeven.col)
-  let fwd_even_qp = v(xeven.bp) - v(xeven.cp)
-  let fwd_even_qn = v(xeven.bn) - v(xeven.cn)
-  let fwd_odd_qfp = v(lckn) - v(xodd.col)
-  let fwd_odd_qfn = v(lckp) - v(xodd.col)
-  let fwd_odd_qp = v(xodd.bp) - v(xodd.cp)
-  let fwd_odd_qn = v(xodd.bn) - v(xodd.cn)
-  foreach name fwd_even_qfp fwd_even_qfn fwd_even_qp fwd_even_qn fwd_odd_qfp fwd_odd_qfn fwd_odd_qp fwd_odd_qn
+  let fwd_even_qp = v(lckp) - v(xeven.cp)
+  let fwd_even_qn = v(lckn) - v(xeven.cn)
+  let fwd_odd_qp = v(lckn) - v(xodd.cp)
+  let fwd_odd_qn = v(lckp) - v(xodd.cn)
+  foreach name fwd_even_qp fwd_even_qn fwd_odd_qp fwd_odd_qn
     let peak = vecmax($name)
     if peak > e2c_fwd
       let e2c_fwd = peak
@@ -241,7 +236,7 @@ meas tran t_s80 when sdiff=$&s_hi rise=1 td=$&t_s20
 
 * largest voltage on any lv MOS terminal inside the converters
 let lv_vmax = none
-foreach node xeven.fp xeven.fn xeven.pd xeven.x clke xodd.fp xodd.fn xodd.pd xodd.x clko vdd
+foreach node xeven.fp xeven.fn xeven.pd clke xodd.fp xodd.fn xodd.pd clko vdd
   let peak = none
   meas tran peak max v($node) from=0 to=6n
   if peak = none

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* ecl2cmos.sp    ECL to CMOS converter folded in current
+* ecl2cmos.sp    ECL to CMOS converter, folded cascode
 * ----------------------------------------------------------------------
 
 .subckt ecl2cmos INP INN OUT VBS VCC VDD VSS
@@ -9,49 +9,46 @@
 * node returns NaN at the first Newton step and in switched-off devices, which
 * sends the operating point into gmin stepping and stalls transients.
 
-* ------------------------------------------------------------ input followers
-* The followers drop the pair bases one Vbe below the latch levels, so the
-* pair collectors at VCC minus an hv PMOS Vsg stay out of saturation.
-XDC   VCC   VCC   COL   VSS  npn13G2 Nx=2 selft=0               ; follower Vce near 1 V
-XQFP  COL   INP   BP    VSS  npn13G2 Nx=1 selft=0
-XQFN  COL   INN   BN    VSS  npn13G2 Nx=1 selft=0
-XRFP  BP    BPS   VSS        rppd w=1u l=22u b=0                 ; 5.8 kohm, 0.58 V at 100 uA
-XRFN  BN    BNS   VSS        rppd w=1u l=22u b=0
-XQSP  BPS   VBS   ESP   VSS  npn13G2 Nx=1 selft=0
-XRSP  ESP   VSS   VSS        rppd w=1u l=1.7u b=0
-XQSN  BNS   VBS   ESN   VSS  npn13G2 Nx=1 selft=0
-XRSN  ESN   VSS   VSS        rppd w=1u l=1.7u b=0
-
 * ------------------------------------------------------------ input pair
-* The tail sits three Vbe under the latch high level, which keeps its sinks
-* between 0.4 V and 1.3 V without a level shift.
-XQP   CP    BP    TAIL  VSS  npn13G2 Nx=1 selft=0
-XQN   CN    BN    TAIL  VSS  npn13G2 Nx=1 selft=0
-XQT1  TAIL  VBS   ET1   VSS  npn13G2 Nx=1 selft=0 m=2          ; 400 uA in four sink units
-XRT1  ET1   VSS   VSS        rppd w=1u l=1.7u b=0 m=2
-XQT2  TAIL  VBS   ET2   VSS  npn13G2 Nx=1 selft=0 m=2
-XRT2  ET2   VSS   VSS        rppd w=1u l=1.7u b=0 m=2
+* The bases take the latch levels directly. The tail sits two Vbe under the
+* latch high level, and the rppd drop keeps its sinks under 1.5 V when fast
+* and cold.
+XQP   CP    INP   TAIL  VSS  npn13G2 Nx=1 selft=0
+XQN   CN    INN   TAIL  VSS  npn13G2 Nx=1 selft=0
+XRLS  TAIL  TS    VSS        rppd w=1u l=9u b=0                 ; 2.5 kohm, 0.5 V at 200 uA
+XQT1  TS    VBS   ET1   VSS  npn13G2 Nx=1 selft=0               ; 200 uA in two sink units
+XRT1  ET1   VSS   VSS        rppd w=1u l=1.7u b=0
+XQT2  TS    VBS   ET2   VSS  npn13G2 Nx=1 selft=0
+XRT2  ET2   VSS   VSS        rppd w=1u l=1.7u b=0
 
-* ------------------------------------------------------------ fold into VDD domain
-* About 0.1 mA of bleed holds the off-side Vsg above 1.1 V, so the off-side
-* pair stays under 1.5 V Vce at fast and cold, and shortens its turn-on.
-XRBP  CP    VSS   VSS        rppd w=0.5u l=20u b=0               ; 11 kohm
-XRBN  CN    VSS   VSS        rppd w=0.5u l=20u b=0
-XMDP  CP    CP    VCC VCC sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; Vsg under 1.9 V at 0.5 mA, ss and 85 C
-XMDN  CN    CN    VCC VCC sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMFP  FP    CP    VCC VCC sg13_hv_pmos w=5u  l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; 1:2 fold
-XMFN  FN    CN    VCC VCC sg13_hv_pmos w=5u  l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+* ------------------------------------------------------------ cascode bias
+* G1 sets 250 uA in each source. XMB2 runs at a low current density, so that
+* G2 leaves the bias sink 0.4 V when slow and cold and the sources stay in
+* saturation when fast and cold.
+XMB1  G1    G1    VCC   VCC  sg13_hv_pmos w=6u  l=0.4u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMB2  G2    G2    G1    VCC  sg13_hv_pmos w=30u l=0.4u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
+XQB   G2    VBS   EB    VSS  npn13G2 Nx=1 selft=0
+XRB   EB    VSS   VSS        rppd w=1u l=1.7u b=0
 
-* ------------------------------------------------------------ current comparator
-XMNP  FP    FP    VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNN  FN    FN    VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMMP  X     FP    VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; gain of 3
-XMMN  PD    FN    VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPD  PD    PD    VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; XMMN in saturation at 1.08 V, ss
-XMPM  X     PD    VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* ------------------------------------------------------------ folded cascode
+* Each cascode carries 50 uA with its side switched on and 250 uA with it off.
+* The MIM capacitor bypasses the cascode at the edges, because the hv PMOS
+* alone has a time constant of about 35 ps when slow.
+XMSP  CP    G1    VCC   VCC  sg13_hv_pmos w=15u  l=0.4u ng=2 as=5.1p  ad=5.1p  ps=30.7u pd=30.7u
+XMSN  CN    G1    VCC   VCC  sg13_hv_pmos w=15u  l=0.4u ng=2 as=5.1p  ad=5.1p  ps=30.7u pd=30.7u
+XMCP  FP    G2    CP    VCC  sg13_hv_pmos w=6.7u l=0.4u ng=1 as=2.28p ad=2.28p ps=14.1u pd=14.1u
+XMCN  FN    G2    CN    VCC  sg13_hv_pmos w=6.7u l=0.4u ng=1 as=2.28p ad=2.28p ps=14.1u pd=14.1u
+XCBP  CP    FP               cap_cmim w=11u l=11u
+XCBN  CN    FN               cap_cmim w=11u l=11u
 
-* ------------------------------------------------------------ output inverter
-XMON  OUT   X     VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; 20 fF and one flip-flop clock
-XMOP  OUT   X     VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ------------------------------------------------------------ output mirrors
+* OUT is driven by current directly: pulled down four times the INP-side
+* current and pulled up six times the INN-side current through XMPD.
+XMDP  FP    FP    VSS   VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMDN  FN    FN    VSS   VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMNO  OUT   FP    VSS   VSS  sg13_lv_nmos w=4.7u l=0.13u ng=1 as=1.6p  ad=1.6p  ps=10.1u pd=10.1u
+XMNP  PD    FN    VSS   VSS  sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMPD  PD    PD    VDD   VDD  sg13_lv_pmos w=6u   l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMPO  OUT   PD    VDD   VDD  sg13_lv_pmos w=12u  l=0.13u ng=2 as=4.08p ad=4.08p ps=24.7u pd=24.7u
 
 .ends ecl2cmos
