@@ -22,11 +22,11 @@ XQT2  TS    VBS   ET2   VSS  npn13G2 Nx=1 selft=0
 XRT2  ET2   VSS   VSS        rppd w=1u l=1.7u b=0
 
 * ------------------------------------------------------------ cascode bias
-* G1 sets 250 uA in each source. XMB2 runs at a low current density, so that
-* G2 leaves the bias sink 0.4 V when slow and cold and the sources stay in
-* saturation when fast and cold.
-XMB1  G1    G1    VCC   VCC  sg13_hv_pmos w=6u  l=0.4u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XMB2  G2    G2    G1    VCC  sg13_hv_pmos w=30u l=0.4u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
+* G1 sets 250 uA in each source. The rppd drop under it places G2, so that
+* the bias sink keeps 0.7 V when slow and stays under 1.5 V when fast and
+* cold, while the sources stay in saturation.
+XMB1  G1    G1    VCC   VCC  sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XRB2  G1    G2    VSS        rppd w=1u l=46u b=0                 ; 12 kohm, 1.2 V at 100 uA
 XQB   G2    VBS   EB    VSS  npn13G2 Nx=1 selft=0
 XRB   EB    VSS   VSS        rppd w=1u l=1.7u b=0
 
@@ -50,5 +50,10 @@ XMNO  OUT   FP    VSS   VSS  sg13_lv_nmos w=4.7u l=0.13u ng=1 as=1.6p  ad=1.6p  
 XMNP  PD    FN    VSS   VSS  sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 XMPD  PD    PD    VDD   VDD  sg13_lv_pmos w=6u   l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMPO  OUT   PD    VDD   VDD  sg13_lv_pmos w=12u  l=0.13u ng=2 as=4.08p ad=4.08p ps=24.7u pd=24.7u
+
+* ------------------------------------------------------------ operating point
+* Newton iteration from zero does not find the hv PMOS diode stack, so the
+* bias and fold nodes get nodesets near their levels at every corner.
+.nodeset v(G1)={vdd-1.2} v(G2)={vdd-2.35} v(CP)={vdd-0.9} v(CN)={vdd-0.9}
 
 .ends ecl2cmos
