@@ -107,8 +107,9 @@ XFO CLKON CLKO VDD 0 sg13g2_inv_1
 .save v(xclk.fp) v(xclk.fn) v(xclk.cbp) v(xclk.cbn) v(xclk.colp) v(xclk.coln)
 .save v(xclk.ap) v(xclk.an) v(xclk.bp) v(xclk.bn)
 .save v(xclk.eat) v(xclk.eah) v(xclk.ebt) v(xclk.ebh)
-.save v(xeven.cp) v(xeven.cn) v(xeven.tail) v(xeven.ts) v(xeven.g1) v(xeven.g2)
-.save v(xodd.cp) v(xodd.cn) v(xodd.tail) v(xodd.ts) v(xodd.g1) v(xodd.g2)
+.save v(vbs)
+.save v(xeven.cp) v(xeven.cn) v(xeven.tail) v(xeven.ts) v(xeven.g2) v(xeven.et1) v(xeven.et2) v(xeven.eb)
+.save v(xodd.cp) v(xodd.cn) v(xodd.tail) v(xodd.ts) v(xodd.g2) v(xodd.et1) v(xodd.et2) v(xodd.eb)
 
 .control
 let fail = 0
@@ -118,6 +119,8 @@ let none = -1e9
 * The last run is the nominal 0.4 V, whose plot the measures below read.
 let clk_fwd = none
 let e2c_fwd = none
+let e2c_vce = none
+let e2c_sink = 1e9
 let lane_min = 1
 let lane_max = 0
 foreach pp 0.3 0.6 0.4
@@ -161,6 +164,30 @@ foreach pp 0.3 0.6 0.4
     let peak = vecmax($name)
     if peak > e2c_fwd
       let e2c_fwd = peak
+    end
+  end
+
+  * converter npn Vce, largest of all and least of the sinks
+  let vce_even_qp = v(xeven.cp) - v(xeven.tail)
+  let vce_even_qn = v(xeven.cn) - v(xeven.tail)
+  let vce_even_qt1 = v(xeven.ts) - v(xeven.et1)
+  let vce_even_qt2 = v(xeven.ts) - v(xeven.et2)
+  let vce_even_qb = v(xeven.g2) - v(xeven.eb)
+  let vce_odd_qp = v(xodd.cp) - v(xodd.tail)
+  let vce_odd_qn = v(xodd.cn) - v(xodd.tail)
+  let vce_odd_qt1 = v(xodd.ts) - v(xodd.et1)
+  let vce_odd_qt2 = v(xodd.ts) - v(xodd.et2)
+  let vce_odd_qb = v(xodd.g2) - v(xodd.eb)
+  foreach name vce_even_qp vce_even_qn vce_even_qt1 vce_even_qt2 vce_even_qb vce_odd_qp vce_odd_qn vce_odd_qt1 vce_odd_qt2 vce_odd_qb
+    let peak = vecmax($name)
+    if peak > e2c_vce
+      let e2c_vce = peak
+    end
+  end
+  foreach name vce_even_qt1 vce_even_qt2 vce_even_qb vce_odd_qt1 vce_odd_qt2 vce_odd_qb
+    let least = vecmin($name)
+    if least < e2c_sink
+      let e2c_sink = least
     end
   end
 
@@ -289,6 +316,8 @@ if fail = 0
   echo lane_period_max_ps = $&lane_max_ps
   echo clk_fwd_vbc_v = $&clk_fwd
   echo e2c_fwd_vbc_v = $&e2c_fwd
+  echo e2c_vce_max_v = $&e2c_vce
+  echo e2c_sink_vce_min_v = $&e2c_sink
 else
   echo e2c: $&fail measures failed, no figures printed
 end
