@@ -1,0 +1,41 @@
+# ECL-to-CMOS delay attempts
+
+The e2c_delay row of the specification holds the ECL-to-CMOS converter to at most 100 ps, from the lane-clock differential crossing to the CMOS output at VDD/2, worst of rise and fall on the even and the odd lane converter. The e2c testbench measures it with both lane-clock converters driven by the clock buffer, each loaded by 20 fF of wire and one flip-flop clock input. Every figure below comes from the schematic. Besides tt, slow and fast, the crossings are fast and cold (ff, 3.465 V, -40 C) and slow and hot (ss, 3.135 V, 85 C). Currents are per converter.
+
+## 1 First cut
+
+The npn pair took the latch levels directly, and its collectors sat on sg13_hv_pmos diodes that folded the current into lv NMOS mirrors and an inverter on VDD. The diode held the collectors at VCC minus 1.76 to 1.83 V, so the pair saturated with a forward Vbc of 0.7 to 0.88 V at every corner. The delay was 203 ps at tt, 305 ps at slow and 163 ps at fast. The other figures of this section were not recorded.
+
+## 2 Second version
+
+Emitter followers inside the cell dropped the pair bases by one Vbe, which took the pair out of saturation. The fold used 10 um hv PMOS diodes, a 1:2 mirror, 1 um lv NMOS diodes, an lv current comparator (3 um NMOS against an 8 um lv PMOS mirror) and an inverter. The follower, pair and sink stack was too tall, and the tail sinks fell to 0.11 to 0.34 V Vce at slow and -40 C. The hv diode nodes swung about 0.6 V on some 40 fF with a few hundred uA, and the lv PMOS mirror added a node on one edge.
+
+The tt row below was made by `signoff sim signoff/hubcat.toml e2c --corner tt` on commit 70da1e9 (lv_vmax_v from its 3.465 V run). The slow, fast-and-cold and slow-and-hot rows were made by the same testbench deck in plain ngspice at those corners with the 0.4 V clock only. The fast delay of 162 ps was measured earlier and was not repeated.
+
+| Corner | Delay (ps) | voh_frac | vol_frac | lv_vmax_v (V) | Pair forward Vbc (V) | VCC (mA) | VDD (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 201.0 | 1.017 | -0.014 | 1.220 | 0.121 | 1.240 | 0.917 |
+| slow | 305.2 | 1.034 | -0.034 | 1.116 | 0.014 | 1.160 | 0.730 |
+| fast | 162 | | | | | | |
+| fast and cold | 145.5 | 1.013 | -0.010 | 1.338 | -0.067 | 1.434 | 1.158 |
+| slow and hot | 326.5 | 1.020 | -0.019 | 1.102 | 0.258 | 1.043 | 0.693 |
+
+## 3 Folded cascode
+
+The pair takes the latch levels directly again, with 200 uA in two sink units under a 2.5 kohm rppd level shift. Each collector meets a 250 uA hv PMOS source from VCC and the source of an hv PMOS common-gate cascode, so the collectors swing little and sit near VCC - 1 V. The cascode gate G2 lies one rppd drop (12 kohm at 100 uA) under the source gate G1, both made by one VBS sink. Each cascode carries 50 uA with its side on and 250 uA with it off. A 180 fF MIM capacitor from each collector to its cascode drain passes the edge around the cascode, because the hv PMOS alone has a time constant near 35 ps at slow. Each cascode drain goes into a 1.2 um lv NMOS diode. The output node is driven by current with no inverter: the INP side pulls it down through a 1:4 NMOS mirror, and the INN side pulls it up through a 1:3 NMOS mirror and a 1:2 lv PMOS mirror.
+
+The rows below were made by `signoff sim signoff/hubcat.toml e2c --corner CORNER` on commit 1046cfc, with `--corner fast --at temp=-40` and `--corner slow --at temp=85` for the crossings. Forward Vbc is that of the input pair, and Vce covers every npn of both converters.
+
+| Corner | Delay (ps) | voh_frac | vol_frac | lv_vmax_v at 3.465 V (V) | Pair forward Vbc (V) | Largest npn Vce (V) | Least sink Vce (V) | VCC (mA) | VDD (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 113.6 | 0.944 | 0.065 | 1.20 | 0.012 | 1.22 | 0.90 | 0.528 | 0.739 |
+| slow | 103.4 | 0.929 | 0.054 | 1.08 | 0.050 | 1.32 | 0.51 | 0.541 | 0.654 |
+| fast | 128.1 | 0.953 | 0.082 | 1.32 | 0.030 | 1.43 | 1.25 | 0.534 | 0.818 |
+| fast and cold | 109.1 | 0.957 | 0.069 | 1.32 | -0.053 | 1.33 | 0.97 | 0.571 | 0.858 |
+| slow and hot | 124.3 | 0.929 | 0.062 | 1.08 | 0.023 | 1.14 | 0.81 | 0.458 | 0.586 |
+
+The clock-path figures of the testbench did not move (clk_fwd_vbc_v 0.308 V at tt against 0.308 V before, lane period 1000 ps at every corner). The VCC current is about 0.53 mA against the planned 0.4 mA, which adds about 4 mW over nine converters. The bias sink sits under the least sink Vce at slow, with its base up to 0.39 V above its collector.
+
+The operating point of the cell converges by Newton iteration at every corner once the bias block does, through nodesets on G1, G2 and both collectors inside the subcircuit. Without them every corner falls back to gmin stepping. With collector nodesets 0.1 V lower the whole testbench at tt and 3.465 V lost its operating point, so these values are fragile. The bias block alone steps at slow and hot.
+
+At tt the fold diodes cross their midpoint 34 to 46 ps after the input crossing, and the output 94 to 113 ps after it. The slowest part is the release of the PMOS pull-up through its diode node on the falling output edge. The output levels come from the ratio of the two mirrors, so a stronger pull-down shortens fast and lengthens slow and hot. Doubling the fold currents or adding an inverter gave no better worst case in the cell testbench, because the lv devices at ss, 1.08 V and -40 C need about 30 ps to drive 25 fF even from a full-swing input. The row is missed by 3 to 28 ps.
