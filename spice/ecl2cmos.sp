@@ -38,7 +38,7 @@ XMSP  CP    G1    VCC   VCC  sg13_hv_pmos w=15u  l=0.4u ng=2 as=5.1p  ad=5.1p  p
 XMSN  CN    G1    VCC   VCC  sg13_hv_pmos w=15u  l=0.4u ng=2 as=5.1p  ad=5.1p  ps=30.7u pd=30.7u
 XMCP  FP    G2    CP    VCC  sg13_hv_pmos w=6.7u l=0.4u ng=1 as=2.28p ad=2.28p ps=14.1u pd=14.1u   ; fastest width at 50 to 250 uA
 XMCN  FN    G2    CN    VCC  sg13_hv_pmos w=6.7u l=0.4u ng=1 as=2.28p ad=2.28p ps=14.1u pd=14.1u
-XCBP  CP    FP               cap_cmim w=11u l=11u                ; 180 fF, about ten times the CP node
+XCBP  CP    FP               cap_cmim w=11u l=11u                ; 180 fF, bottom plate on the diode node
 XCBN  CN    FN               cap_cmim w=11u l=11u
 
 * ------------------------------------------------------------ output mirrors

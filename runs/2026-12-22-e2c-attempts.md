@@ -34,8 +34,8 @@ The rows below were made by `signoff sim signoff/hubcat.toml e2c --corner CORNER
 | fast and cold | 109.1 | 0.957 | 0.069 | 1.32 | -0.053 | 1.33 | 0.97 | 0.571 | 0.858 |
 | slow and hot | 124.3 | 0.929 | 0.062 | 1.08 | 0.023 | 1.14 | 0.81 | 0.458 | 0.586 |
 
-The clock-path figures of the testbench did not move (clk_fwd_vbc_v 0.308 V at tt against 0.308 V before, lane period 1000 ps at every corner). The VCC current is about 0.53 mA against the planned 0.4 mA, which adds about 4 mW over nine converters. The bias sink sits under the least sink Vce at slow, with its base up to 0.39 V above its collector.
+The clock-path figures of the testbench did not move (clk_fwd_vbc_v 0.308 V at tt against 0.308 V before, lane period 1000 ps at every corner). The VCC current is about 0.53 mA against the planned 0.4 mA, which adds about 4 mW over nine converters. The least sink Vce at slow belongs to the bias sink XQB, whose base sat up to 0.39 V above its collector in a cell-level deck at slow. The kit's MIM model leaves the plate parasitics to extraction, so the bypass capacitors carry none here. Their bottom plates sit on the fold diode nodes, where an extracted parasitic will add some delay.
 
-The operating point of the cell converges by Newton iteration at every corner once the bias block does, through nodesets on G1, G2 and both collectors inside the subcircuit. Without them every corner falls back to gmin stepping. With collector nodesets 0.1 V lower the whole testbench at tt and 3.465 V lost its operating point, so these values are fragile. The bias block alone steps at slow and hot.
+The operating point of the cell converges by Newton iteration at every corner once the bias block does, through nodesets on G1, G2 and both collectors inside the subcircuit. Without the collector nodesets every corner falls back to gmin stepping. With collector nodesets 0.1 V lower the whole testbench at tt and 3.465 V lost its operating point, so these values are fragile. The bias block alone steps at slow and hot.
 
-At tt the fold diodes cross their midpoint 34 to 46 ps after the input crossing, and the output 94 to 113 ps after it. The slowest part is the release of the PMOS pull-up through its diode node on the falling output edge. The output levels come from the ratio of the two mirrors, so a stronger pull-down shortens fast and lengthens slow and hot. Doubling the fold currents or adding an inverter gave no better worst case in the cell testbench, because the lv devices at ss, 1.08 V and -40 C need about 30 ps to drive 25 fF even from a full-swing input. The row is missed by 3 to 28 ps.
+At tt the fold diodes cross their midpoint 34 to 46 ps after the input crossing, and the output 94 to 113 ps after it. The slowest part is the release of the PMOS pull-up through its diode node on the falling output edge. The output levels come from the ratio of the two mirrors, so a stronger pull-down shortens fast and lengthens slow and hot. A 300 uA tail, an inverter after a current comparator node, or a resistive-feedback inverter gave no better worst case in a cell-level deck, because the lv devices at ss, 1.08 V and -40 C need about 30 ps to drive 25 fF even from a full-swing input. The row is missed by 3 to 28 ps.
