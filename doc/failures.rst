@@ -141,5 +141,27 @@ of a fix that a row holds are those of the sign-off run named in the README.
      - With followers ahead of the pair, the tail sits three cold Vbe under
        the latch high level, and its sinks ran at 0.11 to 0.34 V Vce at
        3.135 V and -40 C.
-     - See the third attempt on the converter's delay in
-       runs/2026-12-22-e2c-attempts.md.
+     - The third version (a folded cascode) takes the latch levels directly
+       with a 2.5 kohm rppd shift under the tail, and its least sink Vce is
+       0.51 V at slow (runs/2026-12-22-e2c-attempts.md).
+   * - ecl2cmos
+     - In the first folded-cascode try the cascode gate came from two stacked
+       hv PMOS diodes. A 4 um diode has a Vsg of 1.75 V at 100 uA, so the
+       gate fell to 0.13 to 0.3 V at slow and saturated the bias sink.
+     - A 6 um diode with a 12 kohm rppd drop under it, which keeps the sink
+       at 0.5 V at slow and under 1.5 V at fast.
+   * - ecl2cmos
+     - Newton iteration from zero did not find the hv PMOS diode and
+       collector levels at any corner, even with an ideal VBS, so every
+       operating point stepped gmin.
+     - Nodesets on G1, G2, CP and CN inside the subcircuit, which ngspice
+       applies to every instance. With them 0.1 V lower the e2c testbench
+       lost its operating point at tt and 3.465 V, so the values sit at
+       VCC - 0.8 V.
+   * - ecl2cmos
+     - The converter's delay stayed over 100 ps in three versions (305, 326
+       and 128 ps at their worst corners). The lv devices at ss, 1.08 V and
+       -40 C need about 30 ps to drive 25 fF, and the output level is set by
+       the ratio of two mirrors.
+     - Not mended. e2c_delay stands in signoff/pending with the third
+       version's figures.
