@@ -7,16 +7,18 @@
 * A diode under each load keeps every data and hold transistor near one Vbe
 * of Vce, well inside 1.5 V at 3.465 V and -40 C.
 
-* Every transistor runs without self-heating (selft=0). The kit's thermal
-* node returns NaN in a device whose current is switched off, which stalls
-* the operating point and the transient. None dissipates over 0.5 mW.
+* Every npn13G2 runs without self-heating (selft=0). The largest dissipation
+* is about 1 mW a device (the level-1 followers, about 1.5 K of rise), while
+* the kit's thermal node returns NaN at the first Newton step and in
+* switched-off devices, which sends every operating point into gmin
+* stepping and stalls transients.
 
 * ---------------------------------------------------------------- master
 XRMT     VCC      mtop     VSS      rppd w=1u l=0.5u b=0      ; 200 ohm, sets the high level near VCC - 1 V
 XRMP     mtop     mp       VSS      rppd w=1u l=1.67u b=0     ; 500 ohm, 0.3 V swing
 XRMN     mtop     mn       VSS      rppd w=1u l=1.67u b=0
-XDMP     mp       mp       mpd      VSS      npn13G2 Nx=1 selft=0
-XDMN     mn       mn       mnd      VSS      npn13G2 Nx=1 selft=0
+XDMP     mp       mp       mpd      VSS      npn13G2 Nx=2 selft=0     ; data pair Vbc under 0.4 V
+XDMN     mn       mn       mnd      VSS      npn13G2 Nx=2 selft=0
 XQM1     mnd      INP      mdata    VSS      npn13G2 Nx=1 selft=0
 XQM2     mpd      INN      mdata    VSS      npn13G2 Nx=1 selft=0
 XQM3     mnd      fmp      mhold    VSS      npn13G2 Nx=1 selft=0
@@ -31,8 +33,12 @@ XRTM4    etm4     VSS      VSS      rppd w=3u l=1.7u b=0
 * ---------------------------------------------------------------- master followers
 XQFMP    VCC      mp       fmp      VSS      npn13G2 Nx=1 selft=0
 XQFMN    VCC      mn       fmn      VSS      npn13G2 Nx=1 selft=0
-XRSMP    fmp      fmps     VSS      rsil w=1u l=725u b=0      ; 5 kohm, Vce protection at 3.465 V and -40 C
-XRSMN    fmn      fmns     VSS      rsil w=1u l=725u b=0
+* A diode and rppd take the follower level down to the sinks. The diode
+* tracks the follower above it, and rppd spreads far less than rsil.
+XDSMP    fmp      fmp      fmpd     VSS      npn13G2 Nx=1 selft=0
+XDSMN    fmn      fmn      fmnd     VSS      npn13G2 Nx=1 selft=0
+XRSMP    fmpd     fmps     VSS      rppd w=1u l=6.52u b=0     ; 1.73 kohm, sink Vce 0.27 to 1.35 V
+XRSMN    fmnd     fmns     VSS      rppd w=1u l=6.52u b=0
 XQFMP1   fmps     VBS      efmp1    VSS      npn13G2 Nx=3 selft=0  ; 3 sink units, 300 uA
 XRFMP1   efmp1    VSS      VSS      rppd w=3u l=1.7u b=0  ; 168 ohm, 50 mV
 XQFMN1   fmns     VBS      efmn1    VSS      npn13G2 Nx=3 selft=0  ; 3 sink units, 300 uA
@@ -42,8 +48,8 @@ XRFMN1   efmn1    VSS      VSS      rppd w=3u l=1.7u b=0  ; 168 ohm, 50 mV
 XRST     VCC      stop     VSS      rppd w=1u l=0.5u b=0      ; 200 ohm, sets the high level near VCC - 1 V
 XRSP     stop     sp       VSS      rppd w=1u l=1.67u b=0     ; 500 ohm, 0.3 V swing
 XRSN     stop     sn       VSS      rppd w=1u l=1.67u b=0
-XDSP     sp       sp       spd      VSS      npn13G2 Nx=1 selft=0
-XDSN     sn       sn       snd      VSS      npn13G2 Nx=1 selft=0
+XDSP     sp       sp       spd      VSS      npn13G2 Nx=2 selft=0     ; data pair Vbc under 0.4 V
+XDSN     sn       sn       snd      VSS      npn13G2 Nx=2 selft=0
 XQS1     snd      fmp      sdata    VSS      npn13G2 Nx=1 selft=0
 XQS2     spd      fmn      sdata    VSS      npn13G2 Nx=1 selft=0
 XQS3     snd      OUTP     shold    VSS      npn13G2 Nx=1 selft=0
@@ -58,8 +64,10 @@ XRTS4    ets4     VSS      VSS      rppd w=3u l=1.7u b=0
 * ---------------------------------------------------------------- output followers
 XQFSP    VCC      sp       OUTP     VSS      npn13G2 Nx=1 selft=0
 XQFSN    VCC      sn       OUTN     VSS      npn13G2 Nx=1 selft=0
-XRSSP    OUTP     outps    VSS      rsil w=1u l=436u b=0      ; 3 kohm, Vce protection
-XRSSN    OUTN     outns    VSS      rsil w=1u l=436u b=0
+XDSSP    OUTP     OUTP     outpd    VSS      npn13G2 Nx=2 selft=0
+XDSSN    OUTN     OUTN     outnd    VSS      npn13G2 Nx=2 selft=0
+XRSSP    outpd    outps    VSS      rppd w=1u l=4.24u b=0     ; 1.15 kohm, sink Vce 0.33 to 1.36 V
+XRSSN    outnd    outns    VSS      rppd w=1u l=4.24u b=0
 XQFSP1   outps    VBS      efsp1    VSS      npn13G2 Nx=2 selft=0  ; 2 sink units, 200 uA
 XRFSP1   efsp1    VSS      VSS      rppd w=2u l=1.7u b=0  ; 252 ohm, 50 mV
 XQFSP3   outps    VBS      efsp3    VSS      npn13G2 Nx=2 selft=0

@@ -4,16 +4,11 @@
 
 .subckt preamp INP INN REFP REFN OUTP OUTN RFP RFN VBQ VCC VSS
 
-* ---------------------------------------------------------------- collector diodes
-* The diodes drop the pair collectors one Vbe below the summing nodes, so
-* the reference pair stays under 1.5 V Vce at 3.465 V and -40 C while the
-* summing nodes sit high enough for the transimpedance stage.
-XDA      suma     suma     cola     VSS      npn13G2 Nx=2 selft=0     ; 0.8 mA
-XDB      sumb     sumb     colb     VSS      npn13G2 Nx=2 selft=0
-
-* The pairs and their load diodes switch fully at full scale, so every
-* transistor runs without self-heating (selft=0). The kit's thermal node
-* returns NaN in a device that is fully off and stops the transient.
+* Every npn13G2 runs without self-heating (selft=0). The largest dissipation
+* is about 1 mW a device (the level-1 followers, about 1.5 K of rise), while
+* the kit's thermal node returns NaN at the first Newton step and in
+* switched-off devices, which sends every operating point into gmin
+* stepping and stalls transients.
 
 * ---------------------------------------------------------------- signal pair
 * Six separate instances a side average the kit's per-instance Vbe
@@ -94,33 +89,82 @@ XRTRP3   etrp3    VSS      VSS      rppd w=1u l=1.7u b=0
 XQTRP4   erefp    VBQ      etrp4    VSS      npn13G2 Nx=1 selft=0
 XRTRP4   etrp4    VSS      VSS      rppd w=1u l=1.7u b=0
 
+* ---------------------------------------------------------------- cascodes
+* The cascodes hold both pairs' collectors at vcas - Vbe, whatever the
+* summing nodes do in overload, so the pairs stay out of saturation.
+XQCA     suma     vcas     cola     VSS      npn13G2 Nx=4 selft=0     ; 0.8 mA, 0.2 mA per unit
+XQCB     sumb     vcas     colb     VSS      npn13G2 Nx=4 selft=0
+
+* ---------------------------------------------------------------- cascode bias
+* vcas sits one diode and 0.25 V below VCC, so the pair collectors follow
+* the input common mode (VCC - 0.1 V - 2 Vbe) and keep a forward Vbc under
+* 0.4 V at +3 dBFS. vtop biases the transimpedance cascodes.
+XRBT     VCC      vtop     VSS      rppd w=2u l=3.65u b=0     ; 500 ohm, 50 mV
+XDBA     vtop     vtop     vdio     VSS      npn13G2 Nx=1 selft=0
+XRBX     vdio     vcas     VSS      rppd w=1u l=7.6u b=0      ; 2 kohm, 0.2 V
+XDBB     vcas     vcas     vbd1     VSS      npn13G2 Nx=1 selft=0     ; sink Vce 0.6 to 1.4 V
+XRBD     vbd1     vbd2     VSS      rppd w=1u l=15.5u b=0     ; 4 kohm, 0.4 V
+XQBS     vbd2     VBQ      ebs      VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
+XRBS     ebs      VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
+
 * ---------------------------------------------------------------- summing loads
-XRLA1    VCC      loada1   VSS      rppd w=1u l=1u b=0        ; 327 ohm unit, 1.3 kohm
-XRLA2    loada1   loada2   VSS      rppd w=1u l=1u b=0
-XRLA3    loada2   loada3   VSS      rppd w=1u l=1u b=0
-XRLA4    loada3   suma     VSS      rppd w=1u l=1u b=0
-XRLB1    VCC      loadb1   VSS      rppd w=1u l=1u b=0        ; 327 ohm unit, 1.3 kohm
-XRLB2    loadb1   loadb2   VSS      rppd w=1u l=1u b=0
-XRLB3    loadb2   loadb3   VSS      rppd w=1u l=1u b=0
-XRLB4    loadb3   sumb     VSS      rppd w=1u l=1u b=0
+* Four strings of four 1.22 kohm units a side. Each instance takes its own
+* mismatch draw, so the load error falls with the count.
+XRLA11   VCC      loada11  VSS      rppd w=1u l=4.52u b=0   ; 1.22 kohm unit, 1.22 kohm a side
+XRLA12   loada11  loada12  VSS      rppd w=1u l=4.52u b=0
+XRLA13   loada12  loada13  VSS      rppd w=1u l=4.52u b=0
+XRLA14   loada13  suma     VSS      rppd w=1u l=4.52u b=0
+XRLA21   VCC      loada21  VSS      rppd w=1u l=4.52u b=0
+XRLA22   loada21  loada22  VSS      rppd w=1u l=4.52u b=0
+XRLA23   loada22  loada23  VSS      rppd w=1u l=4.52u b=0
+XRLA24   loada23  suma     VSS      rppd w=1u l=4.52u b=0
+XRLA31   VCC      loada31  VSS      rppd w=1u l=4.52u b=0
+XRLA32   loada31  loada32  VSS      rppd w=1u l=4.52u b=0
+XRLA33   loada32  loada33  VSS      rppd w=1u l=4.52u b=0
+XRLA34   loada33  suma     VSS      rppd w=1u l=4.52u b=0
+XRLA41   VCC      loada41  VSS      rppd w=1u l=4.52u b=0
+XRLA42   loada41  loada42  VSS      rppd w=1u l=4.52u b=0
+XRLA43   loada42  loada43  VSS      rppd w=1u l=4.52u b=0
+XRLA44   loada43  suma     VSS      rppd w=1u l=4.52u b=0
+XRLB11   VCC      loadb11  VSS      rppd w=1u l=4.52u b=0   ; 1.22 kohm unit, 1.22 kohm a side
+XRLB12   loadb11  loadb12  VSS      rppd w=1u l=4.52u b=0
+XRLB13   loadb12  loadb13  VSS      rppd w=1u l=4.52u b=0
+XRLB14   loadb13  sumb     VSS      rppd w=1u l=4.52u b=0
+XRLB21   VCC      loadb21  VSS      rppd w=1u l=4.52u b=0
+XRLB22   loadb21  loadb22  VSS      rppd w=1u l=4.52u b=0
+XRLB23   loadb22  loadb23  VSS      rppd w=1u l=4.52u b=0
+XRLB24   loadb23  sumb     VSS      rppd w=1u l=4.52u b=0
+XRLB31   VCC      loadb31  VSS      rppd w=1u l=4.52u b=0
+XRLB32   loadb31  loadb32  VSS      rppd w=1u l=4.52u b=0
+XRLB33   loadb32  loadb33  VSS      rppd w=1u l=4.52u b=0
+XRLB34   loadb33  sumb     VSS      rppd w=1u l=4.52u b=0
+XRLB41   VCC      loadb41  VSS      rppd w=1u l=4.52u b=0
+XRLB42   loadb41  loadb42  VSS      rppd w=1u l=4.52u b=0
+XRLB43   loadb42  loadb43  VSS      rppd w=1u l=4.52u b=0
+XRLB44   loadb43  sumb     VSS      rppd w=1u l=4.52u b=0
+
+* ---------------------------------------------------------------- summing clamp
+* Past about 50 mV of overdrive the feedback returns only its swing over Rf,
+* so the diodes take the rest of the pair current and hold the summing nodes
+* within one Vbe of each other. Nx=1 keeps their zero-bias capacitance off
+* the summing nodes.
+XDKA     suma     suma     sumb     VSS      npn13G2 Nx=1 selft=0
+XDKB     sumb     sumb     suma     VSS      npn13G2 Nx=1 selft=0
 
 * ---------------------------------------------------------------- transimpedance pair
-* A diode under each load keeps the pair Vce near one Vbe rather than two.
-XRCA1    VCC      loadp1   VSS      rsil w=1u l=13.3u b=0     ; 100 ohm unit, 400 ohm
-XRCA2    loadp1   loadp2   VSS      rsil w=1u l=13.3u b=0
-XRCA3    loadp2   loadp3   VSS      rsil w=1u l=13.3u b=0
-XRCA4    loadp3   tiap     VSS      rsil w=1u l=13.3u b=0
-XRCB1    VCC      loadn1   VSS      rsil w=1u l=13.3u b=0     ; 100 ohm unit, 400 ohm
-XRCB2    loadn1   loadn2   VSS      rsil w=1u l=13.3u b=0
-XRCB3    loadn2   loadn3   VSS      rsil w=1u l=13.3u b=0
-XRCB4    loadn3   tian     VSS      rsil w=1u l=13.3u b=0
-XDP      tiap     tiap     tiapd    VSS      npn13G2 Nx=1 selft=0
-XDN      tian     tian     tiand    VSS      npn13G2 Nx=1 selft=0
+* The cascodes hold the pair collectors one Vbe below vtop, so a rising
+* summing node cannot saturate them. XRCC lowers the output high level
+* for the latch's data pair.
+XRCC     VCC      tiatop   VSS      rppd w=4u l=0.8u b=0      ; 67 ohm, 80 mV
+XRCA     tiatop   tiap     VSS      rppd w=2u l=1.6u b=0      ; 240 ohm, cascode Vbc under 0.4 V
+XRCB     tiatop   tian     VSS      rppd w=2u l=1.6u b=0
+XQKA     tiap     vtop     tiapd    VSS      npn13G2 Nx=4 selft=0  ; 0.3 mA per unit when on
+XQKB     tian     vtop     tiand    VSS      npn13G2 Nx=4 selft=0
 XQTA1    tiapd    suma     etia     VSS      npn13G2 Nx=1 selft=0     ; two per side, 0.3 mA each
 XQTA2    tiapd    suma     etia     VSS      npn13G2 Nx=1 selft=0
 XQTB1    tiand    sumb     etia     VSS      npn13G2 Nx=1 selft=0
 XQTB2    tiand    sumb     etia     VSS      npn13G2 Nx=1 selft=0
-XRTS     etia     tias     VSS      rsil w=1u l=86u b=0       ; 600 ohm, Vce protection at 3.465 V and -40 C
+XRTS     etia     tias     VSS      rppd w=2u l=4.12u b=0     ; 560 ohm, sink Vce 0.4 to 1.45 V
 XQTT1    tias     VBQ      ett1     VSS      npn13G2 Nx=4 selft=0  ; 4 sink units, 400 uA
 XRTT1    ett1     VSS      VSS      rppd w=4u l=1.7u b=0  ; 126 ohm, 50 mV
 XQTT5    tias     VBQ      ett5     VSS      npn13G2 Nx=4 selft=0
@@ -131,18 +175,18 @@ XRTT9    ett9     VSS      VSS      rppd w=4u l=1.7u b=0
 * ---------------------------------------------------------------- feedback followers
 XQFP     VCC      tiap     OUTP     VSS      npn13G2 Nx=1 selft=0
 XQFN     VCC      tian     OUTN     VSS      npn13G2 Nx=1 selft=0
-* The feedback strings start at RFP and RFN, which the slice ties to OUTP
-* and OUTN, so that a testbench can break the loop at the ports.
-XRFA1    RFP      fba1     VSS      rppd w=1u l=1.67u b=0     ; 500 ohm unit, Rf 2 kohm
-XRFA2    fba1     fba2     VSS      rppd w=1u l=1.67u b=0
-XRFA3    fba2     fba3     VSS      rppd w=1u l=1.67u b=0
-XRFA4    fba3     suma     VSS      rppd w=1u l=1.67u b=0
-XRFB1    RFN      fbb1     VSS      rppd w=1u l=1.67u b=0
-XRFB2    fbb1     fbb2     VSS      rppd w=1u l=1.67u b=0
-XRFB3    fbb2     fbb3     VSS      rppd w=1u l=1.67u b=0
-XRFB4    fbb3     sumb     VSS      rppd w=1u l=1.67u b=0
-XRSP     OUTP     folp     VSS      rsil w=1u l=510u b=0      ; 3.5 kohm, Vce protection
-XRSN     OUTN     foln     VSS      rsil w=1u l=510u b=0
+XRFA1    RFP      fba1     VSS      rppd w=1u l=2.07u b=0     ; 600 ohm unit, Rf 2.4 kohm
+XRFA2    fba1     fba2     VSS      rppd w=1u l=2.07u b=0
+XRFA3    fba2     fba3     VSS      rppd w=1u l=2.07u b=0
+XRFA4    fba3     suma     VSS      rppd w=1u l=2.07u b=0
+XRFB1    RFN      fbb1     VSS      rppd w=1u l=2.07u b=0
+XRFB2    fbb1     fbb2     VSS      rppd w=1u l=2.07u b=0
+XRFB3    fbb2     fbb3     VSS      rppd w=1u l=2.07u b=0
+XRFB4    fbb3     sumb     VSS      rppd w=1u l=2.07u b=0
+XDSP     OUTP     OUTP     folpd    VSS      npn13G2 Nx=2 selft=0
+XDSN     OUTN     OUTN     folnd    VSS      npn13G2 Nx=2 selft=0
+XRSP     folpd    folp     VSS      rppd w=1u l=5.22u b=0     ; 1.4 kohm, sink Vce 0.3 to 1.3 V
+XRSN     folnd    foln     VSS      rppd w=1u l=5.22u b=0
 XQSKP1   folp     VBQ      efp1     VSS      npn13G2 Nx=4 selft=0  ; 4 sink units, 400 uA
 XRSKP1   efp1     VSS      VSS      rppd w=4u l=1.7u b=0  ; 126 ohm, 50 mV
 XQSKN1   foln     VBQ      efn1     VSS      npn13G2 Nx=4 selft=0  ; 4 sink units, 400 uA
