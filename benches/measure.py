@@ -274,9 +274,12 @@ def hd3_dbc(time, value, frequency):
 
 # ---------------------------------------------------------------- regeneration
 
-def t90(time, clock, output, after=0.0):
+def t90(time, clock, output, after=0.0, opposite=False):
     """Time from the first falling clock crossing after `after` to the output
-    reaching 90% of its settled value, which is its value at the end of the file."""
+    reaching 90% of its settled value, which is its value at the end of the file.
+
+    The last tenth of the time after the edge must stay within 2% of that value.
+    With opposite set, the output must still hold the other decision at the edge."""
     falls = crossings(time, clock, 0.0, rising=False)
     falls = falls[falls >= after]
     if len(falls) == 0:
@@ -285,6 +288,13 @@ def t90(time, clock, output, after=0.0):
     settled = output[-1]
     if abs(settled) < 1e-3:
         raise MeasureError("the output settled at zero, so the latch made no decision")
+    tail = output[time >= time[-1] - 0.1 * (time[-1] - edge)]
+    if np.max(np.abs(tail - settled)) > 0.02 * abs(settled):
+        raise MeasureError("the output is still moving at the end of the file")
+    if opposite:
+        start = np.interp(edge, time, output)
+        if np.sign(start) == np.sign(settled) or abs(start) < 0.5 * abs(settled):
+            raise MeasureError("the output did not hold the opposite decision at the clock edge")
     target = 0.9 * settled
     beyond = np.abs(output) >= abs(target)
     same_sign = np.sign(output) == np.sign(settled)
@@ -489,8 +499,13 @@ def post_thresholds(folder):
 
 
 def post_regen(folder):
-    table = read_table(folder / "regen.txt", 3)
-    print(f"t90_ps = {t90(table[:, 0], table[:, 1], table[:, 2]) * 1e12:.1f}")
+    """Outer slice (the row) and centre slice, each after the opposite decision."""
+    table = read_table(folder / "regen.txt", 4)
+    time, clock = table[:, 0], table[:, 1]
+    outer = t90(time, clock, table[:, 2], opposite=True)
+    centre = t90(time, clock, table[:, 3], opposite=True)
+    print(f"t90_ps = {outer * 1e12:.1f}")
+    print(f"t90_centre_ps = {centre * 1e12:.1f}")
 
 
 def post_preamp(folder):

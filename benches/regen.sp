@@ -1,16 +1,20 @@
 HUBCAT slice regeneration after an opposite full-scale decision
 * ----------------------------------------------------------------------
-* regen.sp    slice 3 regeneration from 5 mV overdrive
+* regen.sp    outer and centre slice regeneration, 5 mV overdrive
 * ----------------------------------------------------------------------
 
 .param vdd=3.3
 .param vdd_logic=1.2
 
-* ---------------------------------------------------------------- overdrive
-* The level-2 follower passes 0.998 of the input at DC (schematic simulation
-* at tt), so 5.01 mV at the slice input gives 5 mV at the preamp input.
-.param full=0.2
-.param over=5.01m
+* ---------------------------------------------------------------- stimulus levels
+* Full scale follows VCC with the ladder. The decision levels are source
+* differences, trimmed at the operating point until the preamp input sits
+* 5 mV past the slice's reference difference.
+.param cm={vdd-0.88}
+.param full={0.2*vdd/3.3}
+.param over=5m
+.param outer={-0.15*vdd/3.3-over}
+.param centre={over}
 
 .include ../spice/term.sp
 .include ../spice/slice.sp
@@ -28,40 +32,73 @@ xlad  tm3 tm2 tm1 t0 tp1 tp2 tp3 vcc 0 ladder
 
 * ---------------------------------------------------------------- clock
 * 2 GHz, 0.4 V p-p differential at the pins. CLKP falls at 0.25 ns and every
-* 0.5 ns after; the decision edge is the one at 1.75 ns.
+* 0.5 ns after. The edge at 1.25 ns takes the full-scale decision and the
+* edge at 1.75 ns the measured one.
 vclkp clkps 0 pulse({vdd} {vdd-0.4} 240p 20p 20p 230p 500p)
 vclkn clknps 0 pulse({vdd-0.4} {vdd} 240p 20p 20p 230p 500p)
 rclkp clkps clkp 50
 rclkn clknps clkn 50
 xtclk clkp clkn vcc 0 term
 xclk  clkp clkn ckp ckn lckp lckn vbs vcc 0 clkbuf
-xelck lckp lckn lane vbs vcc vdd 0 ecl2cmos
 
-* ---------------------------------------------------------------- input
-* -200 mV until the edge at 1.25 ns has been taken, then 5 mV of overdrive
-* for the decision at 1.75 ns.
-vinp srcp 0 pwl(0 {vdd-0.88-full/2} 1.30n {vdd-0.88-full/2} 1.32n {vdd-0.88+over/2})
-vinn srcn 0 pwl(0 {vdd-0.88+full/2} 1.30n {vdd-0.88+full/2} 1.32n {vdd-0.88-over/2})
-rinp srcp inp 50
-rinn srcn inn 50
+* ---------------------------------------------------------------- outer slice
+* Slice 0 (threshold -3 LSB) sees positive full scale, its deepest overload,
+* for the edges at 0.75 and 1.25 ns, and then 5 mV below its threshold. Both
+* sources start at the decision level. The trimming operating point needs
+* it, and at fast the transient cannot start with the converter input pair
+* in saturation.
+vin0p src0p 0 pwl(0 {cm+outer/2} 0.30n {cm+outer/2} 0.32n {cm+full/2} 1.30n {cm+full/2} 1.32n {cm+outer/2})
+vin0n src0n 0 pwl(0 {cm-outer/2} 0.30n {cm-outer/2} 0.32n {cm-full/2} 1.30n {cm-full/2} 1.32n {cm-outer/2})
+rin0p src0p in0p 50
+rin0n src0n in0n 50
+xs0   in0p in0n tm3 tp3 ckp ckn out0p out0n vbq vbs vcc 0 slice
+xe0   out0p out0n bit0 vbs vcc vdd 0 ecl2cmos
 
-* ---------------------------------------------------------------- slice and load
-xs3  inp inn t0 t0 ckp ckn outp outn vbq vbs vcc 0 slice
-xe3  outp outn bit vbs vcc vdd 0 ecl2cmos
+* ---------------------------------------------------------------- centre slice
+vin3p src3p 0 pwl(0 {cm+centre/2} 0.30n {cm+centre/2} 0.32n {cm-full/2} 1.30n {cm-full/2} 1.32n {cm+centre/2})
+vin3n src3n 0 pwl(0 {cm-centre/2} 0.30n {cm-centre/2} 0.32n {cm+full/2} 1.30n {cm+full/2} 1.32n {cm-centre/2})
+rin3p src3p in3p 50
+rin3n src3n in3n 50
+xs3   in3p in3n t0 t0 ckp ckn out3p out3n vbq vbs vcc 0 slice
+xe3   out3p out3n bit3 vbs vcc vdd 0 ecl2cmos
 
-* Nodeset the divider and the slave out of their balanced points, where the
-* operating point would leave them metastable.
-.nodeset v(xclk.bp)={vdd-0.15} v(xclk.bn)={vdd-0.45} v(xclk.ap)={vdd-0.15} v(xclk.an)={vdd-0.45}
-.nodeset v(outp)={vdd-1.25} v(outn)={vdd-0.97}
+* Hold the divider out of its balanced point during the operating point. A
+* nodeset does not survive the reset after trimming, and a balanced divider
+* stops the transient at its first step. The slaves take the masters' state
+* at the first falling clock edge.
+.ic v(xclk.bp)={vdd-0.15} v(xclk.bn)={vdd-0.45} v(xclk.ap)={vdd-0.15} v(xclk.an)={vdd-0.45}
+.nodeset v(out0p)={vdd-1.25} v(out0n)={vdd-0.97}
+.nodeset v(out3p)={vdd-0.97} v(out3n)={vdd-1.25}
 
 .control
-save ckp ckn xs3.xlat.mp xs3.xlat.mn
-tran 1p 2.00n 1.70n 1p
+* trim the decision levels at the preamp inputs
+op
+let error0 = v(tm3) - v(tp3) - 0.005 - (v(xs0.l2p) - v(xs0.l2n))
+let error3 = 0.005 - (v(xs3.l2p) - v(xs3.l2n))
+let outer1 = v(src0p) - v(src0n) + error0
+let centre1 = v(src3p) - v(src3n) + error3
+alterparam outer = $&outer1
+alterparam centre = $&centre1
+reset
+
+save ckp ckn out0p out0n out3p out3n xs0.l2p xs0.l2n xs3.l2p xs3.l2n tm3 tp3
+tran 1p 2.25n 1.70n 1p
 if length(time) > 10
+  meas tran inp0 find v(xs0.l2p) at=1.74n
+  meas tran inn0 find v(xs0.l2n) at=1.74n
+  meas tran refp0 find v(tm3) at=1.74n
+  meas tran refn0 find v(tp3) at=1.74n
+  meas tran inp3 find v(xs3.l2p) at=1.74n
+  meas tran inn3 find v(xs3.l2n) at=1.74n
+  let overdrive0_mv = (refp0 - refn0 - inp0 + inn0) * 1e3
+  let overdrive3_mv = (inp3 - inn3) * 1e3
+  echo "overdrive_mv = $&overdrive0_mv"
+  echo "overdrive_centre_mv = $&overdrive3_mv"
   linearize
-  let VCLK = v(ckp)-v(ckn)
-  let VOUT = v(xs3.xlat.mp)-v(xs3.xlat.mn)
-  wrdata regen.txt VCLK VOUT
+  let VCLK = v(ckp) - v(ckn)
+  let VOUT0 = v(out0p) - v(out0n)
+  let VOUT3 = v(out3p) - v(out3n)
+  wrdata regen.txt VCLK VOUT0 VOUT3
 end
 .endc
 .end

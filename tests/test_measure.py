@@ -208,6 +208,52 @@ class Regeneration(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.t90(time, -clock, output)
 
+    def test_same_decision_before_fails(self):
+        time, clock, output, _ = self.wave()
+        output = np.abs(output)
+        with self.assertRaises(measure.MeasureError):
+            measure.t90(time, clock, output, opposite=True)
+
+    def test_unsettled_output_fails(self):
+        time, clock, output, _ = self.wave()
+        output = output + np.where(time > 100e-12, 0.2 * (time - 100e-12) / 400e-12, 0.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.t90(time, clock, output)
+
+    def post(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            if text is not None:
+                Path(folder, "regen.txt").write_text(text)
+            os.environ["SIGNOFF_DIR"] = folder
+            out, err = io.StringIO(), io.StringIO()
+            with redirect_stdout(out), redirect_stderr(err):
+                status = measure.main(["measure.py", "regen"])
+        return status, out.getvalue()
+
+    def test_post_outer_and_centre(self):
+        time, clock, outer, _ = self.wave(-1.0)
+        centre_time, _, centre, _ = self.wave()
+        slow = np.where(time < 100e-12, 0.4, -0.4 * (1 - 2 * np.exp(-(time - 100e-12) / 30e-12)))
+        rows = "".join(f" {t:.6e} {c:.6e} {o:.6e} {m:.6e}\n" for t, c, o, m in zip(time, clock, slow, centre))
+        status, out = self.post(rows)
+        self.assertEqual(status, 0)
+        figures = dict(line.split(" = ") for line in out.splitlines())
+        self.assertAlmostEqual(float(figures["t90_ps"]), 30 * math.log(20), delta=0.5)
+        self.assertAlmostEqual(float(figures["t90_centre_ps"]), 20 * math.log(20), delta=0.5)
+
+    def test_post_three_columns_fails(self):
+        time, clock, output, _ = self.wave()
+        rows = "".join(f" {t:.6e} {c:.6e} {o:.6e}\n" for t, c, o in zip(time, clock, output))
+        status, out = self.post(rows)
+        self.assertEqual(status, 1)
+        self.assertNotIn("t90_ps", out)
+
+    def test_post_missing_or_garbled_fails(self):
+        for text in (None, " 0 1 2 3\n 1e-12 x 2 3\n"):
+            status, out = self.post(text)
+            self.assertEqual(status, 1)
+            self.assertNotIn("t90", out)
+
 
 class Stability(unittest.TestCase):
     def loop(self, second_pole, gain=100.0, sign=1.0):
