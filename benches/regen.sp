@@ -7,14 +7,13 @@ HUBCAT slice regeneration after an opposite full-scale decision
 .param vdd_logic=1.2
 
 * ---------------------------------------------------------------- stimulus levels
-* Full scale follows VCC with the ladder. The decision levels are source
-* differences, trimmed at the operating point until the preamp input sits
-* 5 mV past the slice's reference difference.
+* Full scale follows VCC with the ladder. The level-2 follower passes 0.998
+* of the input at DC (schematic at tt), so the decision levels are divided
+* by it. The deck prints the overdrive that the preamp inputs receive.
 .param cm={vdd-0.88}
 .param full={0.2*vdd/3.3}
 .param over=5m
-.param outer={-0.15*vdd/3.3-over}
-.param centre={over}
+.param gain=0.998
 
 .include ../spice/term.sp
 .include ../spice/slice.sp
@@ -43,44 +42,32 @@ xclk  clkp clkn ckp ckn lckp lckn vbs vcc 0 clkbuf
 
 * ---------------------------------------------------------------- outer slice
 * Slice 0 (threshold -3 LSB) sees positive full scale, its deepest overload,
-* for the edges at 0.75 and 1.25 ns, and then 5 mV below its threshold. Both
-* sources start at the decision level. The trimming operating point needs
-* it, and at fast the transient cannot start with the converter input pair
-* in saturation.
-vin0p src0p 0 pwl(0 {cm+outer/2} 0.30n {cm+outer/2} 0.32n {cm+full/2} 1.30n {cm+full/2} 1.32n {cm+outer/2})
-vin0n src0n 0 pwl(0 {cm-outer/2} 0.30n {cm-outer/2} 0.32n {cm-full/2} 1.30n {cm-full/2} 1.32n {cm-outer/2})
+* for the edges at 0.75 and 1.25 ns, and then 5 mV below its reference
+* difference, read from the ladder. The sources start at the decision
+* level, because at fast the transient cannot start with the converter's
+* input pair in saturation.
+b0p src0p 0 v = {cm} + 0.5*(v(tm3,tp3)/{gain} - {over/gain} + ({full} - v(tm3,tp3)/{gain} + {over/gain})*pwl(time, 0, 0, 0.30e-9, 0, 0.32e-9, 1, 1.30e-9, 1, 1.32e-9, 0, 1, 0))
+b0n src0n 0 v = {cm} - 0.5*(v(tm3,tp3)/{gain} - {over/gain} + ({full} - v(tm3,tp3)/{gain} + {over/gain})*pwl(time, 0, 0, 0.30e-9, 0, 0.32e-9, 1, 1.30e-9, 1, 1.32e-9, 0, 1, 0))
 rin0p src0p in0p 50
 rin0n src0n in0n 50
 xs0   in0p in0n tm3 tp3 ckp ckn out0p out0n vbq vbs vcc 0 slice
 xe0   out0p out0n bit0 vbs vcc vdd 0 ecl2cmos
 
 * ---------------------------------------------------------------- centre slice
-vin3p src3p 0 pwl(0 {cm+centre/2} 0.30n {cm+centre/2} 0.32n {cm-full/2} 1.30n {cm-full/2} 1.32n {cm+centre/2})
-vin3n src3n 0 pwl(0 {cm-centre/2} 0.30n {cm-centre/2} 0.32n {cm+full/2} 1.30n {cm+full/2} 1.32n {cm-centre/2})
+b3p src3p 0 v = {cm} + 0.5*({over/gain} - ({full} + {over/gain})*pwl(time, 0, 0, 0.30e-9, 0, 0.32e-9, 1, 1.30e-9, 1, 1.32e-9, 0, 1, 0))
+b3n src3n 0 v = {cm} - 0.5*({over/gain} - ({full} + {over/gain})*pwl(time, 0, 0, 0.30e-9, 0, 0.32e-9, 1, 1.30e-9, 1, 1.32e-9, 0, 1, 0))
 rin3p src3p in3p 50
 rin3n src3n in3n 50
 xs3   in3p in3n t0 t0 ckp ckn out3p out3n vbq vbs vcc 0 slice
 xe3   out3p out3n bit3 vbs vcc vdd 0 ecl2cmos
 
-* Hold the divider out of its balanced point during the operating point. A
-* nodeset does not survive the reset after trimming, and a balanced divider
-* stops the transient at its first step. The slaves take the masters' state
-* at the first falling clock edge.
-.ic v(xclk.bp)={vdd-0.15} v(xclk.bn)={vdd-0.45} v(xclk.ap)={vdd-0.15} v(xclk.an)={vdd-0.45}
+* Nodeset the divider and the slaves out of their balanced points, where the
+* operating point would leave them metastable.
+.nodeset v(xclk.bp)={vdd-0.15} v(xclk.bn)={vdd-0.45} v(xclk.ap)={vdd-0.15} v(xclk.an)={vdd-0.45}
 .nodeset v(out0p)={vdd-1.25} v(out0n)={vdd-0.97}
 .nodeset v(out3p)={vdd-0.97} v(out3n)={vdd-1.25}
 
 .control
-* trim the decision levels at the preamp inputs
-op
-let error0 = v(tm3) - v(tp3) - 0.005 - (v(xs0.l2p) - v(xs0.l2n))
-let error3 = 0.005 - (v(xs3.l2p) - v(xs3.l2n))
-let outer1 = v(src0p) - v(src0n) + error0
-let centre1 = v(src3p) - v(src3n) + error3
-alterparam outer = $&outer1
-alterparam centre = $&centre1
-reset
-
 save ckp ckn out0p out0n out3p out3n xs0.l2p xs0.l2n xs3.l2p xs3.l2n tm3 tp3
 tran 1p 2.25n 1.70n 1p
 if length(time) > 10

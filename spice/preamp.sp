@@ -158,8 +158,8 @@ XDKB     sumb     sumb     suma     VSS      npn13G2 Nx=1 selft=0
 XRCC     VCC      tiatop   VSS      rppd w=4u l=0.8u b=0      ; 67 ohm, 80 mV
 XRCA     tiatop   tiap     VSS      rppd w=2u l=1.6u b=0      ; 240 ohm, cascode Vbc under 0.4 V
 XRCB     tiatop   tian     VSS      rppd w=2u l=1.6u b=0
-XQKA     tiap     vtop     tiapd    VSS      npn13G2 Nx=4 selft=0  ; 0.3 mA per unit when on
-XQKB     tian     vtop     tiand    VSS      npn13G2 Nx=4 selft=0
+XQKA     tiap     vtop     tiapd    VSS      npn13G2 Nx=8 selft=0  ; 0.15 mA per unit when on
+XQKB     tian     vtop     tiand    VSS      npn13G2 Nx=8 selft=0
 XQTA1    tiapd    suma     etia     VSS      npn13G2 Nx=1 selft=0     ; two per side, 0.3 mA each
 XQTA2    tiapd    suma     etia     VSS      npn13G2 Nx=1 selft=0
 XQTB1    tiand    sumb     etia     VSS      npn13G2 Nx=1 selft=0
