@@ -165,3 +165,41 @@ of a fix that a row holds are those of the sign-off run named in the README.
        the ratio of two mirrors.
      - Not mended. e2c_delay stands in signoff/pending with the third
        version's figures.
+   * - preamp
+     - With +178 mV at the pins the outer slices saturated their input pairs
+       (Vbc +0.75 V at tt) and the fast converter stopped in xs6.xpre.xqsn1,
+       because the transimpedance stage returns at most its swing over Rf
+       against the full pair current.
+     - Both pairs feed cascodes whose bases track the input common mode,
+       anti-parallel clamp diodes hold the summing nodes, and the
+       transimpedance pair sits under its own cascodes. Slice sweeps to
+       +-300 mV gave 0.35 V or less of forward Vbc in the pairs at tt.
+   * - preamp
+     - Clamp diodes of four units cut the preamp bandwidth from 14.5 to
+       6.1 GHz at tt. At zero bias their junction capacitance sits between
+       two nodes that swing in antiphase, so it counts twice.
+     - One-unit clamp diodes (12.6 GHz). rppd load units of 1 um width,
+       because 2 um units cost another 1 GHz.
+   * - preamp
+     - A diode shift under the transimpedance tail left its sink at 0.18 V
+       Vce at slow, where the diode drops about 0.9 V, while the tail node
+       moves 0.65 V between corners.
+     - A 560 ohm rppd, which keeps the sink between 0.36 and 1.45 V.
+   * - latch
+     - A 100 ohm master common resistor cleared the master data pair but
+       raised the master follower level, which pushed the slave data pair
+       to a forward Vbc of 0.43 V at slow and hot.
+     - The preamp output high level was lowered by 80 mV (a shared 67 ohm
+       load resistor) and the latch load diodes went to two units.
+   * - regen bench
+     - The transient stopped at its first step in a saturated ECL-to-CMOS
+       input pair, and a trimming operating point with alterparam and reset
+       lost the divider's nodeset.
+     - The sources start at the decision level, which is read from the
+       ladder taps within one transient, and the lane-clock converter,
+       which nothing there measures, was removed.
+   * - regen bench
+     - ngspice extrapolates pwl() in a B source past its last point, which
+       sent the bench input to -1.3 V, and misread a brace expression with
+       spaces inside.
+     - A final hold point at 1 s, and one brace for each term.
