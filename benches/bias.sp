@@ -24,7 +24,7 @@ Iprobe   0 xbias.base   DC 0 AC 0
 * ---------------------------------------------------------------- VB loads
 * Ten sink units in one device, for the 370 units on VBQ and 360 on VBS.
 .subckt sinkgroup c b
-XQ c b e 0 npn13G2 Nx=10
+XQ c b e 0 npn13G2 Nx=10 selft=0
 XR e 0 0   rppd w=10u l=1.7u b=0
 .ends sinkgroup
 
@@ -107,7 +107,7 @@ XLS34 lcol vbs sinkgroup
 XLS35 lcol vbs sinkgroup
 
 * measured VBQ sink unit
-XQM lcol vbq em 0 npn13G2 Nx=1
+XQM lcol vbq em 0 npn13G2 Nx=1 selft=0
 XRM em 0 0 rppd w=1u l=1.7u b=0
 
 .save v(vbq) v(vbs) v(em) v(xbias.emitter) v(xbias.base) i(vprobe)

@@ -4,35 +4,40 @@
 
 .subckt bias IREF VBQ VBS VCC VSS
 
-* Every transistor here runs without self-heating (selft=0). With it, the
-* kit's thermal node stalled the first transient steps of the converter.
+* Every npn13G2 runs with selft=0. The hottest device in the design is an
+* L1 follower at about 1 mW (1.5 K of rise), while the kit's thermal node
+* returns NaN at the first Newton step and in devices that are switched
+* off, which sends the operating point into gmin stepping.
 
 * ---------------------------------------------------------------- reference
 * The collector resistor drops 0.4 V, so that the reference Vce stays
 * under 1.5 V at 3.465 V and -40 C, where the IREF node sits two cold Vbe
 * above VSS. The base resistor is opened by the bias testbench to break
 * the loop.
-XQREF   collector base emitter VSS    npn13G2 Nx=1 selft=0          ; sink unit
-XRREF   emitter VSS VSS               rppd w=1u l=1.7u  b=0 ; 505 ohm, 50 mV
-XRCOL   IREF collector VSS            rppd w=1u l=15.4u b=0 ; 4 kohm
-XRBASE  VBQ base VSS                  rppd w=1u l=1u    b=0 ; 330 ohm
+XQREF   collector base      emitter  VSS  npn13G2 Nx=1 selft=0  ; sink unit
+XRREF   emitter   VSS       VSS           rppd w=1u l=1.7u  b=0 ; 505 ohm, 50 mV
+XRCOL   IREF      collector VSS           rppd w=1u l=15.4u b=0 ; 4 kohm
+XRBASE  VBQ       base      VSS           rppd w=1u l=1u    b=0 ; 330 ohm
 
 * ---------------------------------------------------------------- compensation
-XCC     IREF VSS                      cap_cmim w=36u l=36u  ; 2 pF, dominant pole
+XCC     IREF      VSS                     cap_cmim w=36u l=36u  ; 2 pF, dominant pole
 
-* ---------------------------------------------------------------- VBQ helper
-* Two diodes in the collector hold the helper Vce under 1.5 V at 3.465 V.
-* At the slow corner the helper base then sits up to 0.35 V above its
-* collector, which the cold junction tolerates.
-XQHQ    helperq IREF VBQ VSS          npn13G2 Nx=2 selft=0          ; 0.14 mA, schematic at slow and fast
-XDQ1    VCC VCC diodeq VSS            npn13G2 Nx=2 selft=0
-XDQ2    diodeq diodeq helperq VSS     npn13G2 Nx=2 selft=0
-XRPDQ   VBQ VSS VSS                   rppd w=1u l=32u b=0   ; 8.4 kohm, 0.1 mA
+* ---------------------------------------------------------------- helpers
+XQHQ    helper    IREF      VBQ      VSS  npn13G2 Nx=2 selft=0  ; 0.15 mA
+XRPDQ   VBQ       VSS       VSS           rppd w=1u l=32u b=0   ; 8.4 kohm, 0.1 mA
+XQHS    helper    IREF      VBS      VSS  npn13G2 Nx=2 selft=0
+XRPDS   VBS       VSS       VSS           rppd w=1u l=32u b=0
 
-* ---------------------------------------------------------------- VBS helper
-XQHS    helpers IREF VBS VSS          npn13G2 Nx=2 selft=0
-XDS1    VCC VCC diodes VSS            npn13G2 Nx=2 selft=0
-XDS2    diodes diodes helpers VSS     npn13G2 Nx=2 selft=0
-XRPDS   VBS VSS VSS                   rppd w=1u l=32u b=0
+* ---------------------------------------------------------------- helper collector
+* A follower splits VCC - VBQ between itself and the helpers. Its base sits
+* two diodes and half the remaining span above VBQ, so each helper keeps
+* about Vbe plus a quarter volt of Vce (out of saturation at slow and
+* cold) and neither device passes 1.5 V at fast. The string current, 10
+* to 30 uA, returns through VBQ.
+XQTOP   VCC       split     helper   VSS  npn13G2 Nx=4 selft=0  ; both helpers
+XRSPLIT VCC       split     VSS           rppd w=1u l=77u b=0   ; 20 kohm
+XDSP1   split     split     stack    VSS  npn13G2 Nx=1 selft=0
+XDSP2   stack     stack     shift    VSS  npn13G2 Nx=1 selft=0
+XRSHIFT shift     VBQ       VSS           rppd w=1u l=77u b=0   ; 20 kohm
 
 .ends bias
