@@ -30,19 +30,14 @@ XRPDS   VBS       VSS       VSS           rppd w=1u l=32u b=0
 
 * ---------------------------------------------------------------- helper collector
 * A follower splits VCC - VBQ between itself and the helpers. Its base sits
-* two diodes and half the remaining span above a copy of VBQ, so each
-* helper keeps about Vbe plus a quarter volt of Vce (out of saturation at
-* slow and cold) and neither device passes 1.5 V at fast.
+* two diodes plus 70% of the remaining supply above VSS, so each
+* helper keeps at least Vbe of Vce (out of saturation at slow and cold)
+* and neither device passes 1.5 V at fast. The string returns to VSS, not
+* to a VB line, so it never lifts a sink without IREF.
 XQTOP   VCC       split     helper   VSS  npn13G2 Nx=4 selft=0  ; both helpers
 XRSPLIT VCC       split     VSS           rppd w=1u l=77u b=0   ; 20 kohm
-XDSP1   split     split     stack    VSS  npn13G2 Nx=1 selft=0
+XDSP1   split     split     stack    VSS  npn13G2 Nx=1 selft=0  ; 25 to 35 uA
 XDSP2   stack     stack     shift    VSS  npn13G2 Nx=1 selft=0
-XRSHIFT shift     return    VSS           rppd w=1u l=77u b=0   ; 20 kohm
-
-* The string (10 to 40 uA) returns through a third helper rather than into
-* VBQ. Without IREF the string current then ends in this pull-down and
-* never lifts a VB line.
-XQHR    helper    IREF      return   VSS  npn13G2 Nx=1 selft=0
-XRPDR   return    VSS       VSS           rppd w=1u l=47u b=0   ; 12.3 kohm, 70 uA
+XRSHIFT shift     VSS       VSS           rppd w=1u l=180.4u b=0 ; 46.7 kohm
 
 .ends bias
