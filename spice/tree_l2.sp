@@ -38,23 +38,23 @@ XRSP  OUTP sinkp VSS  rppd w=4u l=12.4u b=0  ; 825 ohm, 0.2 mA/um
 XRSN  OUTN sinkn VSS  rppd w=4u l=12.4u b=0
 
 * ---------------------------------------------------------------- sink P
-XQSP01   sinkp    VBQ      emitp01  VSS      npn13G2 Nx=2 selft=0  ; 2 sink units, 200 uA
-XRSP01   emitp01  VSS      VSS      rppd w=2u l=1.7u b=0  ; 252 ohm, 50 mV
+XQSP01   sinkp    VBQ      emitp01  VSS      npn13G2 Nx=2 selft=0       ; 2 sink units, 200 uA
+XRSP01   emitp01  VSS      VSS               rppd w=2u l=1.7u b=0       ; 252 ohm, 50 mV
 XQSP03   sinkp    VBQ      emitp03  VSS      npn13G2 Nx=2 selft=0
-XRSP03   emitp03  VSS      VSS      rppd w=2u l=1.7u b=0
+XRSP03   emitp03  VSS      VSS               rppd w=2u l=1.7u b=0
 XQSP05   sinkp    VBQ      emitp05  VSS      npn13G2 Nx=2 selft=0
-XRSP05   emitp05  VSS      VSS      rppd w=2u l=1.7u b=0
+XRSP05   emitp05  VSS      VSS               rppd w=2u l=1.7u b=0
 XQSP07   sinkp    VBQ      emitp07  VSS      npn13G2 Nx=2 selft=0
-XRSP07   emitp07  VSS      VSS      rppd w=2u l=1.7u b=0
+XRSP07   emitp07  VSS      VSS               rppd w=2u l=1.7u b=0
 
 * ---------------------------------------------------------------- sink N
-XQSN01   sinkn    VBQ      emitn01  VSS      npn13G2 Nx=2 selft=0  ; 2 sink units, 200 uA
-XRSN01   emitn01  VSS      VSS      rppd w=2u l=1.7u b=0  ; 252 ohm, 50 mV
+XQSN01   sinkn    VBQ      emitn01  VSS      npn13G2 Nx=2 selft=0       ; 2 sink units, 200 uA
+XRSN01   emitn01  VSS      VSS               rppd w=2u l=1.7u b=0       ; 252 ohm, 50 mV
 XQSN03   sinkn    VBQ      emitn03  VSS      npn13G2 Nx=2 selft=0
-XRSN03   emitn03  VSS      VSS      rppd w=2u l=1.7u b=0
+XRSN03   emitn03  VSS      VSS               rppd w=2u l=1.7u b=0
 XQSN05   sinkn    VBQ      emitn05  VSS      npn13G2 Nx=2 selft=0
-XRSN05   emitn05  VSS      VSS      rppd w=2u l=1.7u b=0
+XRSN05   emitn05  VSS      VSS               rppd w=2u l=1.7u b=0
 XQSN07   sinkn    VBQ      emitn07  VSS      npn13G2 Nx=2 selft=0
-XRSN07   emitn07  VSS      VSS      rppd w=2u l=1.7u b=0
+XRSN07   emitn07  VSS      VSS               rppd w=2u l=1.7u b=0
 
 .ends tree_l2
