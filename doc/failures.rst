@@ -203,3 +203,29 @@ of a fix that a row holds are those of the sign-off run named in the README.
        sent the bench input to -1.3 V, and misread a brace expression with
        spaces inside.
      - A final hold point at 1 s, and one brace for each term.
+   * - tree
+     - The rsil level shifts of both tree levels cannot hold a sink in its
+       window over the rsil corners and temperature (R19).
+     - rppd shifts: 220 ohm with the diode at L1 (0.66 V at 3 mA) and
+       825 ohm alone at L2 (0.66 V at 0.8 mA). A diode at L2 left its sink at
+       0.25 V at slow and cold. Sinks then sit between 0.42 V (slow, -40 C)
+       and 1.40 V (fast, 85 C) in a front-end deck.
+   * - bias
+     - The beta helpers ran saturated by design (base up to 0.35 V over the
+       collector at slow), and the converter stopped at 35 ps in xbias.xqhs
+       with the sparse solver.
+     - Both helpers share a collector fed by a follower whose base sits two
+       diodes plus 70% of the remaining supply above VSS. Helper Vbc is
+       -0.07 V at its worst (slow, -40 C).
+   * - bias
+     - The helper string first returned its current into VBQ, so the VBQ
+       helper ran at less current than the VBS helper and VBS fell 9 mV
+       under VBQ at fast, about 11% of the current of every VBS sink.
+     - The string returns to VSS. VBQ and VBS agree within 0.3 mV.
+   * - bias
+     - With IREF at zero the IREF node floats, the beta helpers conduct with
+       an open base and hold the VB lines near 0.5 V against the 8.4 kohm
+       pull-downs. The tree sinks then carry current and see 2.45 V
+       (3.465 V, 85 C). The first-cut bias does the same.
+     - Not mended. The fix needs a defined path on the IREF node, at some
+       cost in reference accuracy. It stands in signoff/pending.
