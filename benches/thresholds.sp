@@ -39,16 +39,27 @@ xe6 b6p b6n t6 vbs vcc vdd 0 ecl2cmos
 xel lckp lckn tl vbs vcc vdd 0 ecl2cmos
 vdd vdd 0 {vdd_logic}
 
-* Nodeset the divider and the slave latches out of their balanced points,
-* where the operating point would leave them metastable.
-.nodeset v(xdut.xclk.bp)={vdd-0.15} v(xdut.xclk.bn)={vdd-0.45} v(xdut.xclk.ap)={vdd-0.15} v(xdut.xclk.an)={vdd-0.45}
-.nodeset v(b0p)={vdd-0.97} v(b0n)={vdd-1.25}
-.nodeset v(b1p)={vdd-0.97} v(b1n)={vdd-1.25}
-.nodeset v(b2p)={vdd-0.97} v(b2n)={vdd-1.25}
-.nodeset v(b3p)={vdd-0.97} v(b3n)={vdd-1.25}
-.nodeset v(b4p)={vdd-0.97} v(b4n)={vdd-1.25}
-.nodeset v(b5p)={vdd-0.97} v(b5n)={vdd-1.25}
-.nodeset v(b6p)={vdd-0.97} v(b6n)={vdd-1.25}
+* Weak pulls hold every slave and the divider on one side for the whole
+* sweep. A DC analysis takes no .ic, and without them gmin stepping leaves
+* these loops balanced, so Newton iteration fails wherever the sweep moves
+* the balance point. 100 kohm takes 10 uA from a 200 uA follower.
+rpull0 vcc b0p 100k
+rpull1 vcc b1p 100k
+rpull2 vcc b2p 100k
+rpull3 vcc b3p 100k
+rpull4 vcc b4p 100k
+rpull5 vcc b5p 100k
+rpull6 vcc b6p 100k
+rpulll vcc lckp 100k
+
+.nodeset v(xdut.xclk.bp)={vdd-0.07} v(xdut.xclk.bn)={vdd-0.54} v(xdut.xclk.ap)={vdd-0.07} v(xdut.xclk.an)={vdd-0.54}
+.nodeset v(b0p)={vdd-0.92} v(b0n)={vdd-1.34}
+.nodeset v(b1p)={vdd-0.92} v(b1n)={vdd-1.34}
+.nodeset v(b2p)={vdd-0.92} v(b2n)={vdd-1.34}
+.nodeset v(b3p)={vdd-0.92} v(b3n)={vdd-1.34}
+.nodeset v(b4p)={vdd-0.92} v(b4n)={vdd-1.34}
+.nodeset v(b5p)={vdd-0.92} v(b5n)={vdd-1.34}
+.nodeset v(b6p)={vdd-0.92} v(b6n)={vdd-1.34}
 
 .control
 save v(inp) v(inn)
