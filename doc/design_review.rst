@@ -10,7 +10,9 @@ HUBCAT design review table
 ==========
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan. A second reading of the plan added R13 to R16. The
+specification and the plan. A second reading of the plan added R13 to R16, and
+a review of the first-cut circuit against its netlists and sign-off logs added
+R17 to R24. The
 table gives each failing case, its severity, the fix and the test or run that
 covers it. A row that is not measured yet is marked pending, and stands in
 signoff/pending.
@@ -128,3 +130,72 @@ signoff/pending.
      - Polarity and latency are stated and fixed in the convert bench. The
        threshold fit fails on a negative slope.
      - function rows with fixed latency; threshold_lsb row
+   * - R17
+     - high
+     - At the -1 dBFS peak the outer slices saturate their input pairs (Vbc
+       +0.75 V at tt), and the fast converter stops in xs6.xpre.xqsn1. The
+       clock buffer's CML driver saturates at a 0.6 V p-p clock.
+     - Both preamp pairs feed cascodes whose bases track the input common
+       mode, anti-parallel clamp diodes hold the summing nodes, and the
+       transimpedance pair sits under cascodes. The CML driver bases sit
+       0.15 V under the input followers.
+     - vbc_convert row (largest forward Vbc of a switching or signal npn13G2
+       over the converter transient, every corner), vbc_clock row (stress
+       bench, 0.6 V p-p clock, 3.465 V at -40 C and 85 C), function and enob
+       at fast
+   * - R18
+     - high
+     - Threshold mismatch of 4.0 mV rms at slice 3 and 5.7 mV at the outer
+       slices, against 3.2 mV, from the tail sinks and the summing loads.
+     - Summing loads of sixteen units a side. The tail-sink attempts are kept
+       in runs/2026-12-22-threshold-attempts.md.
+     - threshold_error row, 30 samples at each corner; make mismatch prints
+       the contribution of each device group (benches/mismatch.py)
+   * - R19
+     - high
+     - rsil level shifts leave sinks at 1.55 to 1.63 V at fast and -40 C and
+       at 0.06 V at slow and 85 C.
+     - Every level shift in series with a sink is made of diodes or rppd.
+     - vce_stress row at 3.465 V, -40 C and 85 C; sink_vce row (least sink
+       Vce at slow, 85 C, input common mode at its low edge)
+   * - R20
+     - high
+     - The ECL-to-CMOS input pair saturates (Vbc +0.7 to +0.88 V), which
+       sets 163 to 305 ps of delay.
+     - A folded cascode takes the latch levels directly, and the output is
+       driven in current. Three versions are recorded in
+       runs/2026-12-22-e2c-attempts.md.
+     - e2c_delay, e2c_high, e2c_low and lv_voltage rows at every corner;
+       vbc_convert row
+   * - R21
+     - medium
+     - The converter takes 875 to 1245 s at tt because d_cosim cuts trtol to
+       1, and the saturated beta helpers stop it under a tighter tolerance.
+     - The helpers share a collector fed by a follower and stay out of
+       saturation. The converter runs at xtrtol = 7, which gave the same
+       64 codes at tt in 316 s against 508 s (runs/2026-12-22-trtol.md).
+     - convert_cpu row at every corner
+   * - R22
+     - medium
+     - Every operating point falls back to gmin stepping, self-heating is on
+       in the tree only, and the slaves and divider start balanced.
+     - selft = 0 on every npn13G2 with one stated reason. The transient
+       benches hold the divider and slave outputs by .ic during the
+       operating point, and the threshold sweep holds them by 100 kohm pulls.
+     - op_convert and op_thresholds rows (stepping count in the logs),
+       start_split row (least slave or divider split at the start)
+   * - R23
+     - medium
+     - regen measures the centre slice's master nodes, not the latch output
+       after the deepest overload.
+     - regen measures OUTP and OUTN of slice 0, loaded by ECL to CMOS, after
+       the opposite full-scale decision, and prints the centre slice as
+       t90_centre_ps.
+     - regeneration row
+   * - R24
+     - medium
+     - CI took 2781 s on 8 cores and 375 CPU minutes, past the 2-hour limit on
+       a 2-core machine.
+     - The fixes of R21 and R22. .ci/run prints its wall time and the CPU
+       time of every child process.
+     - .ci/run output (CI CPU time under 200 minutes)
