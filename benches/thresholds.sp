@@ -6,6 +6,12 @@ HUBCAT thresholds bench
 .include ../spice/hubcat.sp
 
 .param vdd=3.3 vdd_logic=1.2
+
+* KLU, which took 30 to 110 s a mismatch sample against 50 s to more than
+* 4 minutes with the sparse solver (the operating point and the sweep both
+* fall back to gmin stepping, see the design failures)
+.option klu
+
 .param cmsrc={vdd-0.2}
 
 vcc  vcc  0 {vdd}

@@ -229,3 +229,18 @@ of a fix that a row holds are those of the sign-off run named in the README.
        (3.465 V, 85 C). The first-cut bias does the same.
      - Not mended. The fix needs a defined path on the IREF node, at some
        cost in reference accuracy. It stands in signoff/pending.
+   * - converter, thresholds
+     - Every operating point of the front end still falls back to gmin
+       stepping with self-heating off everywhere, and so do some points of
+       the threshold sweep under mismatch (two to six times a sample). Each
+       fall-back starts from a singular matrix at a node between kit
+       resistors (a degeneration, load or feedback string, or a resistor's
+       inner node), while the OSDI resistor model reports a terminal voltage
+       beyond its vmax. Newton iteration failed from full nodesets taken
+       from a converged solution too, and on a single preamp with ideal
+       resistors, while the first-cut preamp and the input stage alone
+       converge directly.
+     - Not mended. The transient benches hold the latches decided by .ic,
+       the threshold sweep holds them by weak pulls and runs with KLU (30 to
+       110 s a sample), and op_convert and op_thresholds stand in
+       signoff/pending.
