@@ -35,18 +35,17 @@ vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd_logic})
 
 xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hubcat
 
-* Start the divider and every slave decided. An .ic holds these nodes during
-* the operating point, whatever path Newton iteration takes, where a nodeset
-* is lost once gmin stepping starts and leaves the slaves balanced.
-.ic v(xdut.xfront.xclk.ap)={vdd-0.07} v(xdut.xfront.xclk.an)={vdd-0.54}
-.ic v(xdut.xfront.xclk.bp)={vdd-0.07} v(xdut.xfront.xclk.bn)={vdd-0.54}
-.ic v(xdut.b0p)={vdd-0.92} v(xdut.b0n)={vdd-1.34}
-.ic v(xdut.b1p)={vdd-0.92} v(xdut.b1n)={vdd-1.34}
-.ic v(xdut.b2p)={vdd-0.92} v(xdut.b2n)={vdd-1.34}
-.ic v(xdut.b3p)={vdd-0.92} v(xdut.b3n)={vdd-1.34}
-.ic v(xdut.b4p)={vdd-0.92} v(xdut.b4n)={vdd-1.34}
-.ic v(xdut.b5p)={vdd-0.92} v(xdut.b5n)={vdd-1.34}
-.ic v(xdut.b6p)={vdd-0.92} v(xdut.b6n)={vdd-1.34}
+* Nodeset the divider and the slave latches on one side. An .ic here sent the
+* operating point at 3.465 V and the fast corner into source stepping.
+.nodeset v(xdut.xfront.xclk.ap)={vdd-0.07} v(xdut.xfront.xclk.an)={vdd-0.54}
+.nodeset v(xdut.xfront.xclk.bp)={vdd-0.07} v(xdut.xfront.xclk.bn)={vdd-0.54}
+.nodeset v(xdut.b0p)={vdd-0.92} v(xdut.b0n)={vdd-1.34}
+.nodeset v(xdut.b1p)={vdd-0.92} v(xdut.b1n)={vdd-1.34}
+.nodeset v(xdut.b2p)={vdd-0.92} v(xdut.b2n)={vdd-1.34}
+.nodeset v(xdut.b3p)={vdd-0.92} v(xdut.b3n)={vdd-1.34}
+.nodeset v(xdut.b4p)={vdd-0.92} v(xdut.b4n)={vdd-1.34}
+.nodeset v(xdut.b5p)={vdd-0.92} v(xdut.b5n)={vdd-1.34}
+.nodeset v(xdut.b6p)={vdd-0.92} v(xdut.b6n)={vdd-1.34}
 
 .control
 * Keep the terminals of every npn13G2 and no inner node of the kit's devices
