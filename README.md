@@ -72,13 +72,18 @@ same run printed these figures in build/signoff/hubcat/spec.
 ## 2 Commands
 
 ```
-make typ     # the whole converter at typical: 64 codes, ENOB and code error
-make test    # unit tests, the encoder's reset test, then signoff run, whole
+make typ       # the whole converter at typical: 64 codes, ENOB and code error
+make test      # unit tests, the encoder's reset test, then signoff run, whole
+make corners   # every bench at tt, slow and fast, record under runs/
+make mismatch  # 30 threshold samples a corner and the contribution table, record under runs/
 ```
 
 `make typ` runs the convert bench through `signoff sim` and prints the 64
-codes (`code_list`), `enob`, `code_error_max`, the aperture delay found and
-the CPU time.
+codes (`record`), `enob`, `code_error_max`, the aperture delay found, the
+largest forward Vbc and the CPU time. `make mismatch` draws five samples for
+each device group with every other group's mismatch switched off (mm_ok = 0),
+in copies of the project under build/, and prints the rms threshold deviation
+of each slice against the draw-free thresholds.
 
 ## 3 Tools
 
@@ -96,7 +101,8 @@ signoff/pending, with its reason.
 |---|---|
 | spice/ | One hand-written subcircuit a block, and the top level hubcat.sp |
 | rtl/encoder.sv | Lane registers, majority bubble correction, Gray coding |
-| benches/ | ngspice decks, the measurement module measure.py and the power script |
+| benches/ | ngspice decks, the measurement module measure.py, the power script, the mismatch table and the run recorder |
 | signoff/ | The locked limits (unchanged copy), hubcat.toml and the pending list |
 | tests/ | Unit tests of the measurements, the encoder's Icarus test, cases |
 | doc/ | Design review table and design failures |
+| runs/ | Dated records of runs and of the attempts on a missed row |
