@@ -244,3 +244,11 @@ of a fix that a row holds are those of the sign-off run named in the README.
        the threshold sweep holds them by weak pulls and runs with KLU (30 to
        110 s a sample), and op_convert and op_thresholds stand in
        signoff/pending.
+   * - stress bench
+     - At ff, bcs, 3.465 V and -40 C the operating point of the whole
+       converter fails dynamic and true gmin stepping and source stepping,
+       with nodesets and with .ic on the latches alike. The same deck reaches
+       its operating point at every other corner and temperature.
+     - Not mended. vce_stress and vbc_clock stand in signoff/pending. The
+       bench's time-out went from 20 to 15 minutes, because a 5 ns transient
+       at 3.465 V took up to 8 CPU minutes on a loaded machine.
