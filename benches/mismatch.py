@@ -30,7 +30,7 @@ GROUPS = [
     ("L2 sinks and diodes", "tree_l2",  r"X"),
     ("signal pair",         "preamp",   r"XQS[PN]\d"),
     ("reference pair",      "preamp",   r"XQR"),
-    ("tail sinks",          "preamp",   r"X[QR]T[SR]"),
+    ("tail sinks",          "preamp",   r"X[QR]T[SR][PN]"),
     ("summing loads",       "preamp",   r"XRL"),
     ("degeneration",        "preamp",   r"XRD"),
     ("transimpedance",      "preamp",   r"X"),
