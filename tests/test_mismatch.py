@@ -59,11 +59,17 @@ class Samples(unittest.TestCase):
             with self.assertRaises(SystemExit):
                 mismatch.read_thresholds(Path(folder), 1)
 
-    def test_missing_sample_fails(self):
+    def test_lost_samples_are_left_out(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, 1)
+            self.write(folder, 3)
+            self.assertEqual(mismatch.read_thresholds(Path(folder), 5).shape, (2, 7))
+
+    def test_fewer_than_two_samples_fail(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, 1)
             with self.assertRaises(SystemExit):
-                mismatch.read_thresholds(Path(folder), 2)
+                mismatch.read_thresholds(Path(folder), 5)
 
 
 if __name__ == "__main__":
