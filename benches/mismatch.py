@@ -72,17 +72,17 @@ def project_copy(folder, keep):
         path.write_text(switch_off(path.read_text(), path.stem, keep))
 
 
-def thresholds(folder, corner, samples):
+def thresholds(folder, corner, samples, least=2):
     """Thresholds in mV, one row a sample, from signoff's thresholds bench."""
     subprocess.run(["make", "-s", "rtl"], cwd=folder, check=True, stdout=subprocess.DEVNULL)
     out = folder / "build" / "run"
     command = ["signoff", "sim", "signoff/hubcat.toml", "thresholds", "--corner", corner,
                "--samples", str(samples), "--out", str(out), "-j", "1"]
     subprocess.run(command, cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    return read_thresholds(out, samples)
+    return read_thresholds(out, samples, least)
 
 
-def read_thresholds(out, samples):
+def read_thresholds(out, samples, least=2):
     rows = []
     for log in sorted((out / "spec" / "thresholds").glob("*_sample_*/post.log")):
         text = log.read_text(errors="replace")
@@ -90,7 +90,7 @@ def read_thresholds(out, samples):
         if sorted(found) != list(range(SLICES)):
             raise SystemExit(f"{log} holds no complete set of thresholds")
         rows.append([found[k] for k in range(SLICES)])
-    if len(rows) < min(samples, 2):
+    if len(rows) < least:
         raise SystemExit(f"{out}: {len(rows)} of {samples} samples finished")
     return np.array(rows)
 
@@ -101,8 +101,9 @@ def main(argv):
         return 2
     out, corner, samples = Path(argv[1]).resolve(), argv[2], int(argv[3])
     project_copy(out / "nominal", None)
-    # signoff draws two samples at the least; with every draw off both are nominal
-    nominal = thresholds(out / "nominal", corner, 2)[0]
+    # signoff draws two samples at the least; with every draw off either one
+    # is the nominal
+    nominal = thresholds(out / "nominal", corner, 2, least=1)[0]
     print(f"Threshold mismatch by device group, {corner}, {samples} samples a group, rms in mV")
     print()
     print("| Group | Samples | " + " | ".join(f"Slice {k}" for k in range(SLICES)) + " |")
