@@ -150,7 +150,9 @@ signoff/pending.
      - Summing loads of sixteen units a side. The tail-sink attempts are kept
        in runs/2026-12-22-threshold-attempts.md.
      - threshold_error row, 30 samples at each corner; make mismatch prints
-       the contribution of each device group (benches/mismatch.py)
+       the contribution of each device group (benches/mismatch.py, record
+       runs/2026-12-22-mismatch.md: tail sinks 1.1 to 4.4 mV, each pair 0.9
+       to 2.7 mV, summing loads under 0.8 mV at tt over four or five samples)
    * - R19
      - high
      - rsil level shifts leave sinks at 1.55 to 1.63 V at fast and -40 C and
