@@ -11,20 +11,24 @@
 * stepping and stalls transients.
 
 * ---------------------------------------------------------------- signal pair
-* Six separate instances a side average the kit's per-instance Vbe
-* mismatch.
-XQSP1    cola     INP      esigp    VSS      npn13G2 Nx=1 selft=0     ; 67 uA per unit
+* Eight separate instances a side average the kit's per-instance Vbe
+* mismatch. 50 uA a unit is the lowest density the headroom plan allows.
+XQSP1    cola     INP      esigp    VSS      npn13G2 Nx=1 selft=0     ; 50 uA per unit
 XQSP2    cola     INP      esigp    VSS      npn13G2 Nx=1 selft=0
 XQSP3    cola     INP      esigp    VSS      npn13G2 Nx=1 selft=0
 XQSP4    cola     INP      esigp    VSS      npn13G2 Nx=1 selft=0
 XQSP5    cola     INP      esigp    VSS      npn13G2 Nx=1 selft=0
 XQSP6    cola     INP      esigp    VSS      npn13G2 Nx=1 selft=0
+XQSP7    cola     INP      esigp    VSS      npn13G2 Nx=1 selft=0
+XQSP8    cola     INP      esigp    VSS      npn13G2 Nx=1 selft=0
 XQSN1    colb     INN      esign    VSS      npn13G2 Nx=1 selft=0
 XQSN2    colb     INN      esign    VSS      npn13G2 Nx=1 selft=0
 XQSN3    colb     INN      esign    VSS      npn13G2 Nx=1 selft=0
 XQSN4    colb     INN      esign    VSS      npn13G2 Nx=1 selft=0
 XQSN5    colb     INN      esign    VSS      npn13G2 Nx=1 selft=0
 XQSN6    colb     INN      esign    VSS      npn13G2 Nx=1 selft=0
+XQSN7    colb     INN      esign    VSS      npn13G2 Nx=1 selft=0
+XQSN8    colb     INN      esign    VSS      npn13G2 Nx=1 selft=0
 
 * ---------------------------------------------------------------- reference pair
 * REFN steers into the INP side, so the summed currents balance where
@@ -35,59 +39,142 @@ XQRN3    cola     REFN     erefn    VSS      npn13G2 Nx=1 selft=0
 XQRN4    cola     REFN     erefn    VSS      npn13G2 Nx=1 selft=0
 XQRN5    cola     REFN     erefn    VSS      npn13G2 Nx=1 selft=0
 XQRN6    cola     REFN     erefn    VSS      npn13G2 Nx=1 selft=0
+XQRN7    cola     REFN     erefn    VSS      npn13G2 Nx=1 selft=0
+XQRN8    cola     REFN     erefn    VSS      npn13G2 Nx=1 selft=0
 XQRP1    colb     REFP     erefp    VSS      npn13G2 Nx=1 selft=0
 XQRP2    colb     REFP     erefp    VSS      npn13G2 Nx=1 selft=0
 XQRP3    colb     REFP     erefp    VSS      npn13G2 Nx=1 selft=0
 XQRP4    colb     REFP     erefp    VSS      npn13G2 Nx=1 selft=0
 XQRP5    colb     REFP     erefp    VSS      npn13G2 Nx=1 selft=0
 XQRP6    colb     REFP     erefp    VSS      npn13G2 Nx=1 selft=0
+XQRP7    colb     REFP     erefp    VSS      npn13G2 Nx=1 selft=0
+XQRP8    colb     REFP     erefp    VSS      npn13G2 Nx=1 selft=0
 
 * ---------------------------------------------------------------- degeneration
-* Split tails put no DC current through these 300 ohm strings.
-XRDS1    esigp    degsig1  VSS      rsil w=1u l=9.6u b=0      ; 75 ohm unit
-XRDS2    degsig1  degsig2  VSS      rsil w=1u l=9.6u b=0
-XRDS3    degsig2  degsig3  VSS      rsil w=1u l=9.6u b=0
-XRDS4    degsig3  esign    VSS      rsil w=1u l=9.6u b=0
-XRDR1    erefn    degref1  VSS      rsil w=1u l=9.6u b=0      ; 75 ohm unit
-XRDR2    degref1  degref2  VSS      rsil w=1u l=9.6u b=0
-XRDR3    degref2  degref3  VSS      rsil w=1u l=9.6u b=0
-XRDR4    degref3  erefp    VSS      rsil w=1u l=9.6u b=0
+* Split tails put no DC current through these 300 ohm strings. Eight wide
+* units a string bring the pair-to-pair resistance error, which moves the
+* outer thresholds, to about 0.6%.
+XRDS1    esigp    degsig1  VSS      rsil w=2u l=9.48u b=0     ; 37.5 ohm unit
+XRDS2    degsig1  degsig2  VSS      rsil w=2u l=9.48u b=0
+XRDS3    degsig2  degsig3  VSS      rsil w=2u l=9.48u b=0
+XRDS4    degsig3  degsig4  VSS      rsil w=2u l=9.48u b=0
+XRDS5    degsig4  degsig5  VSS      rsil w=2u l=9.48u b=0
+XRDS6    degsig5  degsig6  VSS      rsil w=2u l=9.48u b=0
+XRDS7    degsig6  degsig7  VSS      rsil w=2u l=9.48u b=0
+XRDS8    degsig7  esign    VSS      rsil w=2u l=9.48u b=0
+XRDR1    erefn    degref1  VSS      rsil w=2u l=9.48u b=0     ; 37.5 ohm unit
+XRDR2    degref1  degref2  VSS      rsil w=2u l=9.48u b=0
+XRDR3    degref2  degref3  VSS      rsil w=2u l=9.48u b=0
+XRDR4    degref3  degref4  VSS      rsil w=2u l=9.48u b=0
+XRDR5    degref4  degref5  VSS      rsil w=2u l=9.48u b=0
+XRDR6    degref5  degref6  VSS      rsil w=2u l=9.48u b=0
+XRDR7    degref6  degref7  VSS      rsil w=2u l=9.48u b=0
+XRDR8    degref7  erefp    VSS      rsil w=2u l=9.48u b=0
 
 * ---------------------------------------------------------------- input sinks
-* The INP sink runs at Vce near 0.25 V at slow. Its first emitter is named
-* ntail so that its current can be read across the 505 ohm resistor.
-XQTSP1   esigp    VBQ      ntail    VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
-XRTSP1   ntail    VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
+* Eight 50 uA units a side halve the current error of four 100 uA units.
+* At half the bias unit's density each Vbe sits VT ln 2 lower, which adds
+* a PTAT part to the emitter drop (68 mV at tt). A quarter of each emitter
+* resistor is rsil, whose 3100 ppm/K cancels it, so the pair currents at
+* 85 C stay those of the bias unit and the overloaded summing nodes keep
+* the cascodes under 0.4 V forward Vbc. The INP sink's first emitter is
+* named ntail for the headroom testbench.
+XQTSP1   esigp    VBQ      ntail    VSS      npn13G2 Nx=1 selft=0     ; sink unit, 50 uA
+XRTSP1   ntail    stsp1    VSS      rppd w=1u l=3.66u b=0     ; 1.02 kohm
+XRTSP1S  stsp1    VSS      VSS      rsil w=1u l=49.9u b=0     ; 355 ohm, 68 mV in all
 XQTSP2   esigp    VBQ      etsp2    VSS      npn13G2 Nx=1 selft=0
-XRTSP2   etsp2    VSS      VSS      rppd w=1u l=1.7u b=0
+XRTSP2   etsp2    stsp2    VSS      rppd w=1u l=3.66u b=0
+XRTSP2S  stsp2    VSS      VSS      rsil w=1u l=49.9u b=0
 XQTSP3   esigp    VBQ      etsp3    VSS      npn13G2 Nx=1 selft=0
-XRTSP3   etsp3    VSS      VSS      rppd w=1u l=1.7u b=0
+XRTSP3   etsp3    stsp3    VSS      rppd w=1u l=3.66u b=0
+XRTSP3S  stsp3    VSS      VSS      rsil w=1u l=49.9u b=0
 XQTSP4   esigp    VBQ      etsp4    VSS      npn13G2 Nx=1 selft=0
-XRTSP4   etsp4    VSS      VSS      rppd w=1u l=1.7u b=0
-XQTSN1   esign    VBQ      etsn1    VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
-XRTSN1   etsn1    VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
+XRTSP4   etsp4    stsp4    VSS      rppd w=1u l=3.66u b=0
+XRTSP4S  stsp4    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTSP5   esigp    VBQ      etsp5    VSS      npn13G2 Nx=1 selft=0
+XRTSP5   etsp5    stsp5    VSS      rppd w=1u l=3.66u b=0
+XRTSP5S  stsp5    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTSP6   esigp    VBQ      etsp6    VSS      npn13G2 Nx=1 selft=0
+XRTSP6   etsp6    stsp6    VSS      rppd w=1u l=3.66u b=0
+XRTSP6S  stsp6    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTSP7   esigp    VBQ      etsp7    VSS      npn13G2 Nx=1 selft=0
+XRTSP7   etsp7    stsp7    VSS      rppd w=1u l=3.66u b=0
+XRTSP7S  stsp7    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTSP8   esigp    VBQ      etsp8    VSS      npn13G2 Nx=1 selft=0
+XRTSP8   etsp8    stsp8    VSS      rppd w=1u l=3.66u b=0
+XRTSP8S  stsp8    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTSN1   esign    VBQ      etsn1    VSS      npn13G2 Nx=1 selft=0     ; sink unit, 50 uA
+XRTSN1   etsn1    stsn1    VSS      rppd w=1u l=3.66u b=0     ; 1.02 kohm
+XRTSN1S  stsn1    VSS      VSS      rsil w=1u l=49.9u b=0     ; 355 ohm, 68 mV in all
 XQTSN2   esign    VBQ      etsn2    VSS      npn13G2 Nx=1 selft=0
-XRTSN2   etsn2    VSS      VSS      rppd w=1u l=1.7u b=0
+XRTSN2   etsn2    stsn2    VSS      rppd w=1u l=3.66u b=0
+XRTSN2S  stsn2    VSS      VSS      rsil w=1u l=49.9u b=0
 XQTSN3   esign    VBQ      etsn3    VSS      npn13G2 Nx=1 selft=0
-XRTSN3   etsn3    VSS      VSS      rppd w=1u l=1.7u b=0
+XRTSN3   etsn3    stsn3    VSS      rppd w=1u l=3.66u b=0
+XRTSN3S  stsn3    VSS      VSS      rsil w=1u l=49.9u b=0
 XQTSN4   esign    VBQ      etsn4    VSS      npn13G2 Nx=1 selft=0
-XRTSN4   etsn4    VSS      VSS      rppd w=1u l=1.7u b=0
-XQTRN1   erefn    VBQ      etrn1    VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
-XRTRN1   etrn1    VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
+XRTSN4   etsn4    stsn4    VSS      rppd w=1u l=3.66u b=0
+XRTSN4S  stsn4    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTSN5   esign    VBQ      etsn5    VSS      npn13G2 Nx=1 selft=0
+XRTSN5   etsn5    stsn5    VSS      rppd w=1u l=3.66u b=0
+XRTSN5S  stsn5    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTSN6   esign    VBQ      etsn6    VSS      npn13G2 Nx=1 selft=0
+XRTSN6   etsn6    stsn6    VSS      rppd w=1u l=3.66u b=0
+XRTSN6S  stsn6    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTSN7   esign    VBQ      etsn7    VSS      npn13G2 Nx=1 selft=0
+XRTSN7   etsn7    stsn7    VSS      rppd w=1u l=3.66u b=0
+XRTSN7S  stsn7    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTSN8   esign    VBQ      etsn8    VSS      npn13G2 Nx=1 selft=0
+XRTSN8   etsn8    stsn8    VSS      rppd w=1u l=3.66u b=0
+XRTSN8S  stsn8    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTRN1   erefn    VBQ      etrn1    VSS      npn13G2 Nx=1 selft=0     ; sink unit, 50 uA
+XRTRN1   etrn1    strn1    VSS      rppd w=1u l=3.66u b=0     ; 1.02 kohm
+XRTRN1S  strn1    VSS      VSS      rsil w=1u l=49.9u b=0     ; 355 ohm, 68 mV in all
 XQTRN2   erefn    VBQ      etrn2    VSS      npn13G2 Nx=1 selft=0
-XRTRN2   etrn2    VSS      VSS      rppd w=1u l=1.7u b=0
+XRTRN2   etrn2    strn2    VSS      rppd w=1u l=3.66u b=0
+XRTRN2S  strn2    VSS      VSS      rsil w=1u l=49.9u b=0
 XQTRN3   erefn    VBQ      etrn3    VSS      npn13G2 Nx=1 selft=0
-XRTRN3   etrn3    VSS      VSS      rppd w=1u l=1.7u b=0
+XRTRN3   etrn3    strn3    VSS      rppd w=1u l=3.66u b=0
+XRTRN3S  strn3    VSS      VSS      rsil w=1u l=49.9u b=0
 XQTRN4   erefn    VBQ      etrn4    VSS      npn13G2 Nx=1 selft=0
-XRTRN4   etrn4    VSS      VSS      rppd w=1u l=1.7u b=0
-XQTRP1   erefp    VBQ      etrp1    VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
-XRTRP1   etrp1    VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
+XRTRN4   etrn4    strn4    VSS      rppd w=1u l=3.66u b=0
+XRTRN4S  strn4    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTRN5   erefn    VBQ      etrn5    VSS      npn13G2 Nx=1 selft=0
+XRTRN5   etrn5    strn5    VSS      rppd w=1u l=3.66u b=0
+XRTRN5S  strn5    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTRN6   erefn    VBQ      etrn6    VSS      npn13G2 Nx=1 selft=0
+XRTRN6   etrn6    strn6    VSS      rppd w=1u l=3.66u b=0
+XRTRN6S  strn6    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTRN7   erefn    VBQ      etrn7    VSS      npn13G2 Nx=1 selft=0
+XRTRN7   etrn7    strn7    VSS      rppd w=1u l=3.66u b=0
+XRTRN7S  strn7    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTRN8   erefn    VBQ      etrn8    VSS      npn13G2 Nx=1 selft=0
+XRTRN8   etrn8    strn8    VSS      rppd w=1u l=3.66u b=0
+XRTRN8S  strn8    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTRP1   erefp    VBQ      etrp1    VSS      npn13G2 Nx=1 selft=0     ; sink unit, 50 uA
+XRTRP1   etrp1    strp1    VSS      rppd w=1u l=3.66u b=0     ; 1.02 kohm
+XRTRP1S  strp1    VSS      VSS      rsil w=1u l=49.9u b=0     ; 355 ohm, 68 mV in all
 XQTRP2   erefp    VBQ      etrp2    VSS      npn13G2 Nx=1 selft=0
-XRTRP2   etrp2    VSS      VSS      rppd w=1u l=1.7u b=0
+XRTRP2   etrp2    strp2    VSS      rppd w=1u l=3.66u b=0
+XRTRP2S  strp2    VSS      VSS      rsil w=1u l=49.9u b=0
 XQTRP3   erefp    VBQ      etrp3    VSS      npn13G2 Nx=1 selft=0
-XRTRP3   etrp3    VSS      VSS      rppd w=1u l=1.7u b=0
+XRTRP3   etrp3    strp3    VSS      rppd w=1u l=3.66u b=0
+XRTRP3S  strp3    VSS      VSS      rsil w=1u l=49.9u b=0
 XQTRP4   erefp    VBQ      etrp4    VSS      npn13G2 Nx=1 selft=0
-XRTRP4   etrp4    VSS      VSS      rppd w=1u l=1.7u b=0
+XRTRP4   etrp4    strp4    VSS      rppd w=1u l=3.66u b=0
+XRTRP4S  strp4    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTRP5   erefp    VBQ      etrp5    VSS      npn13G2 Nx=1 selft=0
+XRTRP5   etrp5    strp5    VSS      rppd w=1u l=3.66u b=0
+XRTRP5S  strp5    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTRP6   erefp    VBQ      etrp6    VSS      npn13G2 Nx=1 selft=0
+XRTRP6   etrp6    strp6    VSS      rppd w=1u l=3.66u b=0
+XRTRP6S  strp6    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTRP7   erefp    VBQ      etrp7    VSS      npn13G2 Nx=1 selft=0
+XRTRP7   etrp7    strp7    VSS      rppd w=1u l=3.66u b=0
+XRTRP7S  strp7    VSS      VSS      rsil w=1u l=49.9u b=0
+XQTRP8   erefp    VBQ      etrp8    VSS      npn13G2 Nx=1 selft=0
+XRTRP8   etrp8    strp8    VSS      rppd w=1u l=3.66u b=0
+XRTRP8S  strp8    VSS      VSS      rsil w=1u l=49.9u b=0
 
 * ---------------------------------------------------------------- cascodes
 * The cascodes hold both pairs' collectors at vcas - Vbe, whatever the
@@ -96,12 +183,12 @@ XQCA     suma     vcas     cola     VSS      npn13G2 Nx=4 selft=0     ; 0.8 mA, 
 XQCB     sumb     vcas     colb     VSS      npn13G2 Nx=4 selft=0
 
 * ---------------------------------------------------------------- cascode bias
-* vcas sits one diode and 0.25 V below VCC, so the pair collectors follow
+* vcas sits one diode and 0.26 V below VCC, so the pair collectors follow
 * the input common mode (VCC - 0.1 V - 2 Vbe) and keep a forward Vbc under
 * 0.4 V at +3 dBFS. vtop biases the transimpedance cascodes.
 XRBT     VCC      vtop     VSS      rppd w=2u l=3.65u b=0     ; 500 ohm, 50 mV
 XDBA     vtop     vtop     vdio     VSS      npn13G2 Nx=1 selft=0
-XRBX     vdio     vcas     VSS      rppd w=1u l=7.6u b=0      ; 2 kohm, 0.2 V
+XRBX     vdio     vcas     VSS      rppd w=1u l=7.91u b=0     ; 2.1 kohm, 0.21 V
 XDBB     vcas     vcas     vbd1     VSS      npn13G2 Nx=1 selft=0     ; sink Vce 0.6 to 1.4 V
 XRBD     vbd1     vbd2     VSS      rppd w=1u l=15.5u b=0     ; 4 kohm, 0.4 V
 XQBS     vbd2     VBQ      ebs      VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
@@ -165,8 +252,8 @@ XQTA2    tiapd    suma     etia     VSS      npn13G2 Nx=1 selft=0
 XQTB1    tiand    sumb     etia     VSS      npn13G2 Nx=1 selft=0
 XQTB2    tiand    sumb     etia     VSS      npn13G2 Nx=1 selft=0
 XRTS     etia     tias     VSS      rppd w=2u l=4.12u b=0     ; 560 ohm, sink Vce 0.4 to 1.45 V
-XQTT1    tias     VBQ      ett1     VSS      npn13G2 Nx=4 selft=0  ; 4 sink units, 400 uA
-XRTT1    ett1     VSS      VSS      rppd w=4u l=1.7u b=0  ; 126 ohm, 50 mV
+XQTT1    tias     VBQ      ett1     VSS      npn13G2 Nx=4 selft=0     ; 4 sink units, 400 uA
+XRTT1    ett1     VSS      VSS      rppd w=4u l=1.7u b=0      ; 126 ohm, 50 mV
 XQTT5    tias     VBQ      ett5     VSS      npn13G2 Nx=4 selft=0
 XRTT5    ett5     VSS      VSS      rppd w=4u l=1.7u b=0
 XQTT9    tias     VBQ      ett9     VSS      npn13G2 Nx=4 selft=0
@@ -187,9 +274,9 @@ XDSP     OUTP     OUTP     folpd    VSS      npn13G2 Nx=2 selft=0
 XDSN     OUTN     OUTN     folnd    VSS      npn13G2 Nx=2 selft=0
 XRSP     folpd    folp     VSS      rppd w=1u l=5.22u b=0     ; 1.4 kohm, sink Vce 0.3 to 1.3 V
 XRSN     folnd    foln     VSS      rppd w=1u l=5.22u b=0
-XQSKP1   folp     VBQ      efp1     VSS      npn13G2 Nx=4 selft=0  ; 4 sink units, 400 uA
+XQSKP1   folp     VBQ      efp1     VSS      npn13G2 Nx=4 selft=0     ; 4 sink units, 400 uA
 XRSKP1   efp1     VSS      VSS      rppd w=4u l=1.7u b=0  ; 126 ohm, 50 mV
-XQSKN1   foln     VBQ      efn1     VSS      npn13G2 Nx=4 selft=0  ; 4 sink units, 400 uA
+XQSKN1   foln     VBQ      efn1     VSS      npn13G2 Nx=4 selft=0     ; 4 sink units, 400 uA
 XRSKN1   efn1     VSS      VSS      rppd w=4u l=1.7u b=0  ; 126 ohm, 50 mV
 
 .ends preamp
