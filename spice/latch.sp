@@ -17,8 +17,15 @@
 XRMT     VCC      mtop     VSS      rppd w=1u l=0.5u b=0      ; 200 ohm, sets the high level near VCC - 1 V
 XRMP     mtop     mp       VSS      rppd w=1u l=1.67u b=0     ; 500 ohm, 0.3 V swing
 XRMN     mtop     mn       VSS      rppd w=1u l=1.67u b=0
-XDMP     mp       mp       mpd      VSS      npn13G2 Nx=2 selft=0     ; data pair Vbc under 0.4 V
-XDMN     mn       mn       mnd      VSS      npn13G2 Nx=2 selft=0
+XDMP     mp       mp       mpd      VSS      npn13G2 Nx=4 selft=0     ; data pair Vbc under 0.4 V
+XDMN     mn       mn       mnd      VSS      npn13G2 Nx=4 selft=0
+* The data pair takes over the tail at the rising clock edge while the tail
+* node recovers from the clock crossing. Its recharge current pulls the
+* on-side load about 0.1 V under its low level for some 15 ps, which took
+* the data pair to 0.47 V forward Vbc at slow. The capacitors filter that
+* dip, and the Nx=4 diodes lift the collectors by VT ln 2.
+XCMP     mp       VCC      cap_cmim w=2.5u l=2.5u          ; 10 fF
+XCMN     mn       VCC      cap_cmim w=2.5u l=2.5u
 XQM1     mnd      INP      mdata    VSS      npn13G2 Nx=1 selft=0
 XQM2     mpd      INN      mdata    VSS      npn13G2 Nx=1 selft=0
 XQM3     mnd      fmp      mhold    VSS      npn13G2 Nx=1 selft=0
@@ -48,8 +55,10 @@ XRFMN1   efmn1    VSS      VSS      rppd w=3u l=1.7u b=0  ; 168 ohm, 50 mV
 XRST     VCC      stop     VSS      rppd w=1u l=0.5u b=0      ; 200 ohm, sets the high level near VCC - 1 V
 XRSP     stop     sp       VSS      rppd w=1u l=1.67u b=0     ; 500 ohm, 0.3 V swing
 XRSN     stop     sn       VSS      rppd w=1u l=1.67u b=0
-XDSP     sp       sp       spd      VSS      npn13G2 Nx=2 selft=0     ; data pair Vbc under 0.4 V
-XDSN     sn       sn       snd      VSS      npn13G2 Nx=2 selft=0
+XDSP     sp       sp       spd      VSS      npn13G2 Nx=4 selft=0     ; data pair Vbc under 0.4 V
+XDSN     sn       sn       snd      VSS      npn13G2 Nx=4 selft=0
+XCSP     sp       VCC      cap_cmim w=2.5u l=2.5u          ; 10 fF, as in the master
+XCSN     sn       VCC      cap_cmim w=2.5u l=2.5u
 XQS1     snd      fmp      sdata    VSS      npn13G2 Nx=1 selft=0
 XQS2     spd      fmn      sdata    VSS      npn13G2 Nx=1 selft=0
 XQS3     snd      OUTP     shold    VSS      npn13G2 Nx=1 selft=0

@@ -178,9 +178,12 @@ XRTRP8S  strp8    VSS      VSS      rsil w=1u l=49.9u b=0
 
 * ---------------------------------------------------------------- cascodes
 * The cascodes hold both pairs' collectors at vcas - Vbe, whatever the
-* summing nodes do in overload, so the pairs stay out of saturation.
-XQCA     suma     vcas     cola     VSS      npn13G2 Nx=4 selft=0     ; 0.8 mA, 0.2 mA per unit
-XQCB     sumb     vcas     colb     VSS      npn13G2 Nx=4 selft=0
+* summing nodes do in overload, so the pairs stay out of saturation. The
+* forward Vbc of a pair and of its cascode add up to the input level less
+* the low summing node plus one cascode Vbe, which must stay under 0.8 V.
+* Nx=6 takes about 15 mV off that Vbe at the 1.5 mA of full overload.
+XQCA     suma     vcas     cola     VSS      npn13G2 Nx=6 selft=0     ; 0.8 mA, 0.13 mA per unit
+XQCB     sumb     vcas     colb     VSS      npn13G2 Nx=6 selft=0
 
 * ---------------------------------------------------------------- cascode bias
 * vcas sits one diode and 0.26 V below VCC, so the pair collectors follow
@@ -195,40 +198,43 @@ XQBS     vbd2     VBQ      ebs      VSS      npn13G2 Nx=1 selft=0     ; sink uni
 XRBS     ebs      VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
 
 * ---------------------------------------------------------------- summing loads
-* Four strings of four 1.22 kohm units a side. Each instance takes its own
-* mismatch draw, so the load error falls with the count.
-XRLA11   VCC      loada11  VSS      rppd w=1u l=4.52u b=0   ; 1.22 kohm unit, 1.22 kohm a side
-XRLA12   loada11  loada12  VSS      rppd w=1u l=4.52u b=0
-XRLA13   loada12  loada13  VSS      rppd w=1u l=4.52u b=0
-XRLA14   loada13  suma     VSS      rppd w=1u l=4.52u b=0
-XRLA21   VCC      loada21  VSS      rppd w=1u l=4.52u b=0
-XRLA22   loada21  loada22  VSS      rppd w=1u l=4.52u b=0
-XRLA23   loada22  loada23  VSS      rppd w=1u l=4.52u b=0
-XRLA24   loada23  suma     VSS      rppd w=1u l=4.52u b=0
-XRLA31   VCC      loada31  VSS      rppd w=1u l=4.52u b=0
-XRLA32   loada31  loada32  VSS      rppd w=1u l=4.52u b=0
-XRLA33   loada32  loada33  VSS      rppd w=1u l=4.52u b=0
-XRLA34   loada33  suma     VSS      rppd w=1u l=4.52u b=0
-XRLA41   VCC      loada41  VSS      rppd w=1u l=4.52u b=0
-XRLA42   loada41  loada42  VSS      rppd w=1u l=4.52u b=0
-XRLA43   loada42  loada43  VSS      rppd w=1u l=4.52u b=0
-XRLA44   loada43  suma     VSS      rppd w=1u l=4.52u b=0
-XRLB11   VCC      loadb11  VSS      rppd w=1u l=4.52u b=0   ; 1.22 kohm unit, 1.22 kohm a side
-XRLB12   loadb11  loadb12  VSS      rppd w=1u l=4.52u b=0
-XRLB13   loadb12  loadb13  VSS      rppd w=1u l=4.52u b=0
-XRLB14   loadb13  sumb     VSS      rppd w=1u l=4.52u b=0
-XRLB21   VCC      loadb21  VSS      rppd w=1u l=4.52u b=0
-XRLB22   loadb21  loadb22  VSS      rppd w=1u l=4.52u b=0
-XRLB23   loadb22  loadb23  VSS      rppd w=1u l=4.52u b=0
-XRLB24   loadb23  sumb     VSS      rppd w=1u l=4.52u b=0
-XRLB31   VCC      loadb31  VSS      rppd w=1u l=4.52u b=0
-XRLB32   loadb31  loadb32  VSS      rppd w=1u l=4.52u b=0
-XRLB33   loadb32  loadb33  VSS      rppd w=1u l=4.52u b=0
-XRLB34   loadb33  sumb     VSS      rppd w=1u l=4.52u b=0
-XRLB41   VCC      loadb41  VSS      rppd w=1u l=4.52u b=0
-XRLB42   loadb41  loadb42  VSS      rppd w=1u l=4.52u b=0
-XRLB43   loadb42  loadb43  VSS      rppd w=1u l=4.52u b=0
-XRLB44   loadb43  sumb     VSS      rppd w=1u l=4.52u b=0
+* Four strings of four 1.2 kohm units a side. Each instance takes its own
+* mismatch draw, so the load error falls with the count. At 1.2 kohm the
+* summing nodes sit high enough that the cascodes stay under 0.4 V forward
+* Vbc at the +3 dBFS peaks of a 1 GHz sine at slow, while the
+* transimpedance pair keeps 0.4 V at fast and -40 C.
+XRLA11   VCC      loada11  VSS      rppd w=1u l=4.37u b=0   ; 1.2 kohm unit, 1.2 kohm a side
+XRLA12   loada11  loada12  VSS      rppd w=1u l=4.37u b=0
+XRLA13   loada12  loada13  VSS      rppd w=1u l=4.37u b=0
+XRLA14   loada13  suma     VSS      rppd w=1u l=4.37u b=0
+XRLA21   VCC      loada21  VSS      rppd w=1u l=4.37u b=0
+XRLA22   loada21  loada22  VSS      rppd w=1u l=4.37u b=0
+XRLA23   loada22  loada23  VSS      rppd w=1u l=4.37u b=0
+XRLA24   loada23  suma     VSS      rppd w=1u l=4.37u b=0
+XRLA31   VCC      loada31  VSS      rppd w=1u l=4.37u b=0
+XRLA32   loada31  loada32  VSS      rppd w=1u l=4.37u b=0
+XRLA33   loada32  loada33  VSS      rppd w=1u l=4.37u b=0
+XRLA34   loada33  suma     VSS      rppd w=1u l=4.37u b=0
+XRLA41   VCC      loada41  VSS      rppd w=1u l=4.37u b=0
+XRLA42   loada41  loada42  VSS      rppd w=1u l=4.37u b=0
+XRLA43   loada42  loada43  VSS      rppd w=1u l=4.37u b=0
+XRLA44   loada43  suma     VSS      rppd w=1u l=4.37u b=0
+XRLB11   VCC      loadb11  VSS      rppd w=1u l=4.37u b=0   ; 1.2 kohm unit, 1.2 kohm a side
+XRLB12   loadb11  loadb12  VSS      rppd w=1u l=4.37u b=0
+XRLB13   loadb12  loadb13  VSS      rppd w=1u l=4.37u b=0
+XRLB14   loadb13  sumb     VSS      rppd w=1u l=4.37u b=0
+XRLB21   VCC      loadb21  VSS      rppd w=1u l=4.37u b=0
+XRLB22   loadb21  loadb22  VSS      rppd w=1u l=4.37u b=0
+XRLB23   loadb22  loadb23  VSS      rppd w=1u l=4.37u b=0
+XRLB24   loadb23  sumb     VSS      rppd w=1u l=4.37u b=0
+XRLB31   VCC      loadb31  VSS      rppd w=1u l=4.37u b=0
+XRLB32   loadb31  loadb32  VSS      rppd w=1u l=4.37u b=0
+XRLB33   loadb32  loadb33  VSS      rppd w=1u l=4.37u b=0
+XRLB34   loadb33  sumb     VSS      rppd w=1u l=4.37u b=0
+XRLB41   VCC      loadb41  VSS      rppd w=1u l=4.37u b=0
+XRLB42   loadb41  loadb42  VSS      rppd w=1u l=4.37u b=0
+XRLB43   loadb42  loadb43  VSS      rppd w=1u l=4.37u b=0
+XRLB44   loadb43  sumb     VSS      rppd w=1u l=4.37u b=0
 
 * ---------------------------------------------------------------- summing clamp
 * Past about 50 mV of overdrive the feedback returns only its swing over Rf,
