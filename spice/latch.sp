@@ -23,7 +23,8 @@ XDMN     mn       mn       mnd      VSS      npn13G2 Nx=4 selft=0
 * node recovers from the clock crossing. Its recharge current pulls the
 * on-side load about 0.1 V under its low level for some 15 ps, which took
 * the data pair to 0.47 V forward Vbc at slow. The capacitors filter that
-* dip, and the Nx=4 diodes lift the collectors by VT ln 2.
+* dip, and the Nx=4 diodes lift the collectors by VT ln 2. The capacitor
+* bottom plates sit on VCC, so their parasitic loads the supply.
 XCMP     mp       VCC      cap_cmim w=2.5u l=2.5u          ; 10 fF
 XCMN     mn       VCC      cap_cmim w=2.5u l=2.5u
 XQM1     mnd      INP      mdata    VSS      npn13G2 Nx=1 selft=0
