@@ -201,8 +201,8 @@ XRBS     ebs      VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
 * Four strings of four 1.2 kohm units a side. Each instance takes its own
 * mismatch draw, so the load error falls with the count. At 1.2 kohm the
 * summing nodes sit high enough that the cascodes stay under 0.4 V forward
-* Vbc at the +3 dBFS peaks of a 1 GHz sine at slow, while the
-* transimpedance pair keeps 0.4 V at fast and -40 C.
+* Vbc at the +3 dBFS peaks of a 1 GHz sine at slow, and low enough that the
+* transimpedance pair does too at fast and -40 C.
 XRLA11   VCC      loada11  VSS      rppd w=1u l=4.37u b=0   ; 1.2 kohm unit, 1.2 kohm a side
 XRLA12   loada11  loada12  VSS      rppd w=1u l=4.37u b=0
 XRLA13   loada12  loada13  VSS      rppd w=1u l=4.37u b=0

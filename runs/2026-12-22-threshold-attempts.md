@@ -62,6 +62,24 @@ The nominal run gave thresholds of -150.69, -100.45, -50.218, 0, 50.219, 100.45 
 | Common offset removed (mV rms) | 3.39 | 3.73 | 2.80 | 3.63 | 3.40 | 2.17 | 3.50 |
 | Common gain and offset removed (LSB rms) | 0.056 | 0.067 | 0.053 | 0.072 | 0.063 | 0.049 | 0.049 |
 
+The same testbench at fast on commit c285293 (the final netlist), `signoff sim signoff/hubcat.toml thresholds --corner fast --samples 30 --out build/th30f -j 2`, met the row with 0.1875 LSB worst (sample 5). Every operating point again went through gmin stepping (op_stepping 2), and each sample took 65 to 123 s of analysis time (mean 86 s). The nominal thresholds were plus and minus 53.148, 106.30 and 159.45 mV and 0, with lsb_mv 53.151.
+
+| Samples | error_lsb at fast |
+|---|---|
+| 1 to 10 | 0.0838, 0.1003, 0.1156, 0.1704, 0.1875, 0.1328, 0.0842, 0.0988, 0.0811, 0.1310 |
+| 11 to 20 | 0.0930, 0.1551, 0.1054, 0.0789, 0.1130, 0.0949, 0.1268, 0.1275, 0.0935, 0.1031 |
+| 21 to 30 | 0.1033, 0.0897, 0.1398, 0.0755, 0.1366, 0.1810, 0.1073, 0.0673, 0.0964, 0.0869 |
+
+The spread of each comparator at fast is given below. The common offset has an rms of 3.19 mV.
+
+| Comparator | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| Deviation from nominal (mV rms) | 5.56 | 4.45 | 4.93 | 6.37 | 3.94 | 4.90 | 5.05 |
+| Common offset removed (mV rms) | 4.18 | 3.77 | 4.29 | 4.42 | 2.65 | 4.19 | 3.91 |
+| Common gain and offset removed (LSB rms) | 0.062 | 0.069 | 0.076 | 0.083 | 0.054 | 0.072 | 0.046 |
+
+The slow corner was not run through signoff's testbench.
+
 ### 3.3 Slice-level contributions
 
 The slice-level harness at tt on the final netlist (commit 56daba6) gave the figures below. Each group ran on the first seeds of the full run.
