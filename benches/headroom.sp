@@ -51,8 +51,11 @@ xel lckp lckn tl vbs vcc vdd 0 ecl2cmos
 
 .control
 op
-* Both emitter resistors are the same rppd, so their voltage ratio is the current ratio.
-let ratio = v(xdut.xs3.xpre.ntail) / v(xdut.xbias.emitter)
+* The sink unit of the preamp carries half the reference current of the bias
+* block. Its rppd (w=1u l=3.66u) and the reference rppd (w=1u l=1.7u) are the
+* same film; 0.498 is their resistance ratio from the kit's sheet and end
+* resistance, so the ratio below is unit current over its nominal 50 uA share.
+let ratio = 2*0.498*(v(xdut.xs3.xpre.ntail)-v(xdut.xs3.xpre.stsp1))/v(xdut.xbias.emitter)
 let vce = v(xdut.xs3.xpre.esigp) - v(xdut.xs3.xpre.ntail)
 let l2 = v(xdut.xs3.l2p)
 echo "tail_ratio = $&ratio"
