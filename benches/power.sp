@@ -32,8 +32,8 @@ xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hub
 * Start the divider and every slave decided. An .ic holds these nodes during
 * the operating point, whatever path Newton iteration takes, where a nodeset
 * is lost once gmin stepping starts and leaves the slaves balanced.
-.ic v(xdut.xfront.xclk.ap)={vdd-0.07} v(xdut.xfront.xclk.an)={vdd-0.54}
-.ic v(xdut.xfront.xclk.bp)={vdd-0.07} v(xdut.xfront.xclk.bn)={vdd-0.54}
+.ic v(xdut.xfront.xclk.ap)={vdd-0.07} v(xdut.xfront.xclk.an)={vdd-0.39}
+.ic v(xdut.xfront.xclk.bp)={vdd-0.07} v(xdut.xfront.xclk.bn)={vdd-0.39}
 .ic v(xdut.b0p)={vdd-0.92} v(xdut.b0n)={vdd-1.34}
 .ic v(xdut.b1p)={vdd-0.92} v(xdut.b1n)={vdd-1.34}
 .ic v(xdut.b2p)={vdd-0.92} v(xdut.b2n)={vdd-1.34}

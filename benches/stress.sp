@@ -37,8 +37,8 @@ xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hub
 
 * Nodeset the divider and the slave latches on one side. At ff and -40 C the
 * operating point fails every stepping method with nodesets and with .ic alike.
-.nodeset v(xdut.xfront.xclk.ap)={vdd-0.07} v(xdut.xfront.xclk.an)={vdd-0.54}
-.nodeset v(xdut.xfront.xclk.bp)={vdd-0.07} v(xdut.xfront.xclk.bn)={vdd-0.54}
+.nodeset v(xdut.xfront.xclk.ap)={vdd-0.07} v(xdut.xfront.xclk.an)={vdd-0.39}
+.nodeset v(xdut.xfront.xclk.bp)={vdd-0.07} v(xdut.xfront.xclk.bn)={vdd-0.39}
 .nodeset v(xdut.b0p)={vdd-0.92} v(xdut.b0n)={vdd-1.34}
 .nodeset v(xdut.b1p)={vdd-0.92} v(xdut.b1n)={vdd-1.34}
 .nodeset v(xdut.b2p)={vdd-0.92} v(xdut.b2n)={vdd-1.34}

@@ -58,7 +58,7 @@ rpull5 vcc b5p 100k
 rpull6 vcc b6p 100k
 rpulll vcc lckp 100k
 
-.nodeset v(xdut.xclk.bp)={vdd-0.07} v(xdut.xclk.bn)={vdd-0.54} v(xdut.xclk.ap)={vdd-0.07} v(xdut.xclk.an)={vdd-0.54}
+.nodeset v(xdut.xclk.bp)={vdd-0.07} v(xdut.xclk.bn)={vdd-0.39} v(xdut.xclk.ap)={vdd-0.07} v(xdut.xclk.an)={vdd-0.39}
 .nodeset v(b0p)={vdd-0.92} v(b0n)={vdd-1.34}
 .nodeset v(b1p)={vdd-0.92} v(b1n)={vdd-1.34}
 .nodeset v(b2p)={vdd-0.92} v(b2n)={vdd-1.34}

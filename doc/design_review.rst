@@ -147,8 +147,11 @@ signoff/pending.
      - high
      - Threshold mismatch of 4.0 mV rms at slice 3 and 5.7 mV at the outer
        slices, against 3.2 mV, from the tail sinks and the summing loads.
-     - Summing loads of sixteen units a side. The tail-sink attempts are kept
-       in runs/2026-12-22-threshold-attempts.md.
+     - Summing loads of sixteen units a side, then eight 50 uA sink units a
+       side with an rppd and rsil emitter resistor, eight pair instances a
+       side and eight degeneration units. The three attempts are kept in
+       runs/2026-12-22-threshold-attempts.md (third attempt 0.142 LSB worst
+       at tt and 0.188 LSB at fast over 30 samples, schematic).
      - threshold_error row, 30 samples at each corner; make mismatch prints
        the contribution of each device group (benches/mismatch.py, record
        runs/2026-12-22-mismatch.md: tail sinks 1.1 to 4.4 mV, each pair 0.9

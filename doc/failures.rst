@@ -252,3 +252,24 @@ of a fix that a row holds are those of the sign-off run named in the README.
      - Not mended. vce_stress and vbc_clock stand in signoff/pending. The
        bench's time-out went from 20 to 15 minutes, because a 5 ns transient
        at 3.465 V took up to 8 CPU minutes on a loaded machine.
+   * - preamp
+     - Sink units of 50 uA on the VBQ line run at half the density of the
+       bias unit, so their Vbe sits VT ln 2 lower. With an all-rppd emitter
+       resistor that PTAT term raised the pair currents 4.5% at 85 C and
+       took the input cascodes to 0.437 V of forward Vbc at slow and hot.
+     - A quarter of each emitter resistor is rsil, whose tempco cancels the
+       term. The unit carries 49.9 to 53.0 uA over the corners and
+       crossings.
+   * - headroom bench
+     - After the sink units changed, the bench read the drop across the
+       unit's whole emitter string against the 505 ohm bias resistor and
+       printed a current ratio of 1.29 where the true one was 1.0065.
+     - The bench reads the rppd part alone and scales it by the rppd
+       resistance ratio (0.498). It prints 1.002 at slow.
+   * - latch
+     - The master data pairs saw 0.47 to 0.51 V of forward Vbc for a few ps
+       at each clock edge, when the shared tail node dipped and pulled the
+       load diodes' cathodes with it.
+     - Load diodes of Nx = 4 and 10 fF cap_cmim from each load node to VCC
+       hold the nodes through the edge (0.30 to 0.38 V in the slice
+       harness). Regeneration slowed from 26 ps to 42 ps at tt.
