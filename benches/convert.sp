@@ -45,19 +45,19 @@ vrst rst_n 0 pwl(0 0 0.3n 0 0.32n {vdd_logic})
 
 xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hubcat
 
-* Start the divider and every slave decided, at the 0.32 V split that the
-* divider keeps in the run. An .ic holds these nodes during
+* Start the divider and every slave decided, at the levels that they keep in
+* the run at tt (0.32 V and 0.38 V of split). An .ic holds these nodes during
 * the operating point, whatever path Newton iteration takes, where a nodeset
 * is lost once gmin stepping starts and leaves the slaves balanced.
 .ic v(xdut.xfront.xclk.ap)={vdd-0.07} v(xdut.xfront.xclk.an)={vdd-0.39}
 .ic v(xdut.xfront.xclk.bp)={vdd-0.07} v(xdut.xfront.xclk.bn)={vdd-0.39}
-.ic v(xdut.b0p)={vdd-0.92} v(xdut.b0n)={vdd-1.34}
-.ic v(xdut.b1p)={vdd-0.92} v(xdut.b1n)={vdd-1.34}
-.ic v(xdut.b2p)={vdd-0.92} v(xdut.b2n)={vdd-1.34}
-.ic v(xdut.b3p)={vdd-0.92} v(xdut.b3n)={vdd-1.34}
-.ic v(xdut.b4p)={vdd-0.92} v(xdut.b4n)={vdd-1.34}
-.ic v(xdut.b5p)={vdd-0.92} v(xdut.b5n)={vdd-1.34}
-.ic v(xdut.b6p)={vdd-0.92} v(xdut.b6n)={vdd-1.34}
+.ic v(xdut.b0p)={vdd-0.94} v(xdut.b0n)={vdd-1.32}
+.ic v(xdut.b1p)={vdd-0.94} v(xdut.b1n)={vdd-1.32}
+.ic v(xdut.b2p)={vdd-0.94} v(xdut.b2n)={vdd-1.32}
+.ic v(xdut.b3p)={vdd-0.94} v(xdut.b3n)={vdd-1.32}
+.ic v(xdut.b4p)={vdd-0.94} v(xdut.b4n)={vdd-1.32}
+.ic v(xdut.b5p)={vdd-0.94} v(xdut.b5n)={vdd-1.32}
+.ic v(xdut.b6p)={vdd-0.94} v(xdut.b6n)={vdd-1.32}
 
 .control
 * Keep the terminals of every npn13G2 for the forward-Vbc scan, and no

@@ -39,13 +39,13 @@ xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hub
 * operating point fails every stepping method with nodesets and with .ic alike.
 .nodeset v(xdut.xfront.xclk.ap)={vdd-0.07} v(xdut.xfront.xclk.an)={vdd-0.39}
 .nodeset v(xdut.xfront.xclk.bp)={vdd-0.07} v(xdut.xfront.xclk.bn)={vdd-0.39}
-.nodeset v(xdut.b0p)={vdd-0.92} v(xdut.b0n)={vdd-1.34}
-.nodeset v(xdut.b1p)={vdd-0.92} v(xdut.b1n)={vdd-1.34}
-.nodeset v(xdut.b2p)={vdd-0.92} v(xdut.b2n)={vdd-1.34}
-.nodeset v(xdut.b3p)={vdd-0.92} v(xdut.b3n)={vdd-1.34}
-.nodeset v(xdut.b4p)={vdd-0.92} v(xdut.b4n)={vdd-1.34}
-.nodeset v(xdut.b5p)={vdd-0.92} v(xdut.b5n)={vdd-1.34}
-.nodeset v(xdut.b6p)={vdd-0.92} v(xdut.b6n)={vdd-1.34}
+.nodeset v(xdut.b0p)={vdd-0.94} v(xdut.b0n)={vdd-1.32}
+.nodeset v(xdut.b1p)={vdd-0.94} v(xdut.b1n)={vdd-1.32}
+.nodeset v(xdut.b2p)={vdd-0.94} v(xdut.b2n)={vdd-1.32}
+.nodeset v(xdut.b3p)={vdd-0.94} v(xdut.b3n)={vdd-1.32}
+.nodeset v(xdut.b4p)={vdd-0.94} v(xdut.b4n)={vdd-1.32}
+.nodeset v(xdut.b5p)={vdd-0.94} v(xdut.b5n)={vdd-1.32}
+.nodeset v(xdut.b6p)={vdd-0.94} v(xdut.b6n)={vdd-1.32}
 
 .control
 * Keep the terminals of every npn13G2 and no inner node of the kit's devices
