@@ -271,5 +271,8 @@ of a fix that a row holds are those of the sign-off run named in the README.
        at each clock edge, when the shared tail node dipped and pulled the
        load diodes' cathodes with it.
      - Load diodes of Nx = 4 and 10 fF cap_cmim from each load node to VCC
-       hold the nodes through the edge (0.30 to 0.38 V in the slice
-       harness). Regeneration slowed from 26 ps to 42 ps at tt.
+       held the nodes through the edge in the slice harness (0.30 to
+       0.38 V), but the converter at slow still gave 0.416 V in the outer
+       master data pairs. With 20 fF the converter gives 0.387 V in
+       operation at slow (signoff sim convert, schematic). Regeneration at
+       slow went from 44 ps to 63 ps.

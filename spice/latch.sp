@@ -25,8 +25,8 @@ XDMN     mn       mn       mnd      VSS      npn13G2 Nx=4 selft=0
 * the data pair to 0.47 V forward Vbc at slow. The capacitors filter that
 * dip, and the Nx=4 diodes lift the collectors by VT ln 2. The capacitor
 * bottom plates sit on VCC, so their parasitic loads the supply.
-XCMP     mp       VCC      cap_cmim w=2.5u l=2.5u          ; 10 fF
-XCMN     mn       VCC      cap_cmim w=2.5u l=2.5u
+XCMP     mp       VCC      cap_cmim w=3.6u l=3.6u          ; 20 fF
+XCMN     mn       VCC      cap_cmim w=3.6u l=3.6u
 XQM1     mnd      INP      mdata    VSS      npn13G2 Nx=1 selft=0
 XQM2     mpd      INN      mdata    VSS      npn13G2 Nx=1 selft=0
 XQM3     mnd      fmp      mhold    VSS      npn13G2 Nx=1 selft=0
@@ -58,8 +58,8 @@ XRSP     stop     sp       VSS      rppd w=1u l=1.67u b=0     ; 500 ohm, 0.3 V s
 XRSN     stop     sn       VSS      rppd w=1u l=1.67u b=0
 XDSP     sp       sp       spd      VSS      npn13G2 Nx=4 selft=0     ; data pair Vbc under 0.4 V
 XDSN     sn       sn       snd      VSS      npn13G2 Nx=4 selft=0
-XCSP     sp       VCC      cap_cmim w=2.5u l=2.5u          ; 10 fF, as in the master
-XCSN     sn       VCC      cap_cmim w=2.5u l=2.5u
+XCSP     sp       VCC      cap_cmim w=3.6u l=3.6u          ; 20 fF, as in the master
+XCSN     sn       VCC      cap_cmim w=3.6u l=3.6u
 XQS1     snd      fmp      sdata    VSS      npn13G2 Nx=1 selft=0
 XQS2     spd      fmn      sdata    VSS      npn13G2 Nx=1 selft=0
 XQS3     snd      OUTP     shold    VSS      npn13G2 Nx=1 selft=0
