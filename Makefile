@@ -7,7 +7,7 @@ SIGNOFF := signoff
 PYTHON  := python3
 JOBS    := $(shell nproc)
 
-.PHONY: all rtl typ corners mismatch test unit signoff clean
+.PHONY: all rtl typ corners mismatch crossings test unit signoff clean
 
 all: typ
 
@@ -45,6 +45,40 @@ mismatch: rtl
 	JOBS=$(JOBS) $(PYTHON) benches/mismatch.py build/mismatch/groups tt 5 > build/mismatch/contributions.md
 	cat build/mismatch/contributions.md
 	$(PYTHON) benches/record.py build/mismatch/sim mismatch build/mismatch/contributions.md
+
+# ---------------------------------------------------------------- crossings, outside CI
+# Each block's shortest bench at the crossings of the specification's ranges,
+# two runs at a time on one thread each. Every case is one signoff sim run
+# with its own folder; vdd and temp are always given, so that no row's own
+# settings replace the crossing's.
+
+CROSS_CONFIG := benches/crossings.toml
+CROSS_SHORT  := stress tree preamp regen e2c bias headroom thresholds
+CROSS_CASES  := slow_cold fast_cold slow_hot fast_hot_low res_wcs_hbt_bcs res_bcs_hbt_wcs \
+                cm_low_slow_cold cm_low_fast_cold plus3_slow_cold plus3_fast_cold \
+                iref_zero_cold iref_zero_hot
+
+slow_cold        := $(CROSS_SHORT) --corner slow --at vdd=3.135 --at temp=-40
+slow_hot         := $(CROSS_SHORT) --corner slow --at vdd=3.135 --at temp=85
+fast_hot_low     := $(CROSS_SHORT) --corner fast --at vdd=3.135 --at temp=85
+fast_cold        := $(CROSS_SHORT) --corner fast --at vdd=3.465 --at temp=-40
+res_wcs_hbt_bcs  := $(CROSS_SHORT) --corner res_wcs_hbt_bcs --at vdd=3.135 --at temp=85
+res_bcs_hbt_wcs  := $(CROSS_SHORT) --corner res_bcs_hbt_wcs --at vdd=3.465 --at temp=-40
+cm_low_slow_cold := stress --corner slow --at vdd=3.135 --at temp=-40 --at cmpin=0.125
+cm_low_fast_cold := stress --corner fast --at vdd=3.465 --at temp=-40 --at cmpin=0.125
+plus3_slow_cold  := stress --corner slow --at vdd=3.135 --at temp=-40 --at level_dbfs=3
+plus3_fast_cold  := stress --corner fast --at vdd=3.465 --at temp=-40 --at level_dbfs=3
+iref_zero_cold   := stress headroom --corner fast --at vdd=3.465 --at temp=-40 --at iref_current=0
+iref_zero_hot    := bias --corner fast --at vdd=3.465 --at temp=85 --at iref_current=0
+
+crossings: rtl
+	rm -rf build/cross
+	mkdir -p build/cross
+	-$(MAKE) -j 2 -k $(CROSS_CASES:%=build/cross/%.log)
+	$(PYTHON) benches/record.py build/cross crossings
+
+build/cross/%.log:
+	-$(SIGNOFF) sim $(CROSS_CONFIG) $($*) --samples 0 --out build/cross/$* -j 1 > $@ 2>&1
 
 # ---------------------------------------------------------------- tests
 

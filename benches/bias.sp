@@ -7,9 +7,12 @@ HUBCAT bias loop testbench
 
 .param vdd=3.3
 
+* bench reference current, set to 0 for the IREF-absent case
+.param iref_current=100u
+
 * ---------------------------------------------------------------- sources
 VCC      vcc 0 {vdd}
-IREF     vcc iref DC 100u
+IREF     vcc iref DC {iref_current}
 * source capacitance, 1 aF for the open pin and 1 pF in the second run
 Csource  iref 0 1e-18
 

@@ -11,9 +11,12 @@ HUBCAT headroom bench
 .param cmsrc={vdd-0.25}
 .param half=-0.2
 
+* bench reference current, set to 0 for the IREF-absent case
+.param iref_current=100u
+
 vcc  vcc  0 {vdd}
 vdd  vdd  0 {vdd_logic}
-iref vcc  iref 100u
+iref vcc  iref {iref_current}
 
 vsp  sp 0 {cmsrc+half}
 vsn  sn 0 {cmsrc-half}
@@ -51,15 +54,22 @@ xel lckp lckn tl vbs vcc vdd 0 ecl2cmos
 
 .control
 op
+echo "vbq_v = $&v(xdut.vbq)"
+echo "vbs_v = $&v(vbs)"
+let vcc_ma = -1000 * i(vcc)
+echo "vcc_ma = $&vcc_ma"
 * The sink unit of the preamp carries half the reference current of the bias
 * block. Its rppd (w=1u l=3.66u) and the reference rppd (w=1u l=1.7u) are the
 * same film; 0.498 is their resistance ratio from the kit's sheet and end
 * resistance, so the ratio below is unit current over its nominal 50 uA share.
-let ratio = 2*0.498*(v(xdut.xs3.xpre.ntail)-v(xdut.xs3.xpre.stsp1))/v(xdut.xbias.emitter)
 let vce = v(xdut.xs3.xpre.esigp) - v(xdut.xs3.xpre.ntail)
-let l2 = v(xdut.xs3.l2p)
-echo "tail_ratio = $&ratio"
 echo "tail_vce_v = $&vce"
+
+* no ratio without a reference drop, as with IREF at zero
+if v(xdut.xbias.emitter) > 1e-3
+  let ratio = 2*0.498*(v(xdut.xs3.xpre.ntail)-v(xdut.xs3.xpre.stsp1))/v(xdut.xbias.emitter)
+  echo "tail_ratio = $&ratio"
+end
 .endc
 
 .end

@@ -456,6 +456,30 @@ def sinks(terminals):
     return [t for t in terminals if BIAS_LINE.search(t[2]) and ".xbias." not in f".{t[0]}"]
 
 
+# Vbe above which an npn13G2 counts as conducting: 0.1 uA a unit at 85 C,
+# so a device under it is off whatever its Vce.
+VBE_ON = 0.5
+
+
+def vce_max_on(terminals, vectors, vbe_on=VBE_ON):
+    """Largest collector-emitter voltage of the listed transistors at the time
+    points where each conducts (Vbe of at least vbe_on), and where. None when
+    none of them ever conducts."""
+    worst = None
+    for terminal in terminals:
+        collector, base, emitter = (_node_voltage(vectors, node) for node in terminal[1:])
+        vce, vbe = np.broadcast_arrays(np.asarray(collector - emitter, dtype=float),
+                                       np.asarray(base - emitter, dtype=float))
+        on = vbe >= vbe_on
+        if np.any(on):
+            peak = float(np.max(vce[on]))
+            if worst is None or peak > worst[0]:
+                worst = (peak, terminal[0])
+    if not terminals:
+        raise MeasureError("no npn13G2 was found in the netlist")
+    return worst
+
+
 def vce_min(terminals, vectors):
     """Least collector-emitter voltage of the listed transistors, and where."""
     peak, name = _worst(terminals, vectors,
@@ -598,6 +622,12 @@ def post_stress(folder):
     print(f"npn_count = {len(terminals)}")
     print(f"vce_max_v = {peak:.4f}")
     print(f"worst transistor: {name}")
+    conducting = vce_max_on(terminals, vectors)
+    if conducting is None:
+        print("no npn13G2 conducts")
+    else:
+        print(f"vce_max_on_v = {conducting[0]:.4f}")
+        print(f"worst conducting transistor: {conducting[1]}")
     least, name = vce_min(sinks(terminals), vectors)
     print(f"sink_vce_min_v = {least:.4f}")
     print(f"least sink: {name}")

@@ -7,19 +7,24 @@ HUBCAT stress bench
 
 .param vdd=3.465 vdd_logic=1.32
 
-* full scale at the pins, common mode at the top of its window; cmpin is
-* the pin common mode below VCC, and the source sits twice as far down
+* full scale at the pins (level_dbfs above it), common mode at the top of
+* its window; cmpin is the pin common mode below VCC, and the source sits
+* twice as far down
 .param fin=968.75e6
-.param apin={0.2*vdd/3.3}
+.param level_dbfs=0
+.param apin={0.2*vdd/3.3*pwr(10, level_dbfs/20)}
 .param cmpin=0.075
 .param cmsrc={vdd-2*cmpin}
 
 * clock at its largest swing, 0.6 V p-p at the pins
 .param ckcm={vdd-0.3}
 
+* bench reference current, set to 0 for the IREF-absent case
+.param iref_current=100u
+
 vcc  vcc  0 {vdd}
 vdd  vdd  0 {vdd_logic}
-iref vcc  iref 100u
+iref vcc  iref {iref_current}
 
 vsp  sp 0 sin({cmsrc} {apin} {fin} 0 0 0)
 vsn  sn 0 sin({cmsrc} {-apin} {fin} 0 0 0)

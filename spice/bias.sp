@@ -22,6 +22,13 @@ XRBASE  VBQ       base      VSS           rppd w=1u l=1u    b=0 ; 330 ohm
 * ---------------------------------------------------------------- compensation
 XCC     IREF      VSS                     cap_cmim w=36u l=36u  ; 2 pF, dominant pole
 
+* ---------------------------------------------------------------- IREF pull-down
+* Holds the helper bases at VSS when IREF is absent. With an open base the
+* helpers avalanche near BVceo (base current out of the base at 1.3 V of
+* Vcb and 85 C) and hold the VB lines near 0.5 V. 1.4 Mohm still latched
+* at bcs and 85 C, so this takes half of that and costs 2.4 uA of IREF.
+XRPD    IREF      VSS       VSS           rppd w=0.5u l=40u b=31 ; 670 kohm
+
 * ---------------------------------------------------------------- helpers
 XQHQ    helper    IREF      VBQ      VSS  npn13G2 Nx=2 selft=0  ; 0.15 mA
 XRPDQ   VBQ       VSS       VSS           rppd w=1u l=32u b=0   ; 8.4 kohm, 0.1 mA

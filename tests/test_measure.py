@@ -409,6 +409,30 @@ class Stress(unittest.TestCase):
         self.assertAlmostEqual(least, 0.5)
         self.assertEqual(name, "xb.xq3")
 
+    def test_conducting_vce_in_both_orders(self):
+        # xa.xq1 sees the larger Vce but only while it is off; xb.xq1 conducts
+        # at its peak. Swapping the bases makes xa.xq1 the worst.
+        vectors = {"v(c1)": np.array([3.3, 2.0]), "v(c2)": np.array([2.6, 2.0]),
+                   "v(b1)": np.array([1.0, 2.0]), "v(b2)": np.array([1.8, 1.0]),
+                   "v(xa.e)": np.array([1.0, 1.2]), "v(xb.e)": np.array([1.0, 1.0]),
+                   "v(vbs)": np.zeros(2), "v(xa.s)": np.zeros(2), "v(xb.s)": np.zeros(2),
+                   "v(xbias.b1)": np.zeros(2)}
+        peak, name = measure.vce_max_on(self.terminals, vectors)
+        self.assertAlmostEqual(peak, 1.6)
+        self.assertEqual(name, "xb.xq1")
+        vectors["v(b1)"], vectors["v(b2)"] = vectors["v(b2)"], vectors["v(b1)"]
+        peak, name = measure.vce_max_on(self.terminals, vectors)
+        self.assertAlmostEqual(peak, 2.3)
+        self.assertEqual(name, "xa.xq1")
+
+    def test_nothing_conducts(self):
+        vectors = {"v(c1)": np.full(2, 3.3), "v(b1)": np.full(2, 0.4), "v(xa.e)": np.zeros(2)}
+        self.assertIsNone(measure.vce_max_on([("xa.xq1", "c1", "b1", "xa.e")], vectors))
+
+    def test_conducting_needs_a_transistor(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.vce_max_on([], {"v(c)": np.zeros(2)})
+
     def test_unsaved_node_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.vce_max([("xq", "c", "b", "e")], {"v(c)": np.zeros(2)})
