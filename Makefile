@@ -50,13 +50,14 @@ mismatch: rtl
 # Each block's shortest bench at the crossings of the specification's ranges,
 # two runs at a time on one thread each. Every case is one signoff sim run
 # with its own folder; vdd and temp are always given, so that no row's own
-# settings replace the crossing's.
+# settings replace the crossing's. The sink_vce row adds a stress run at
+# cmpin=0.125 (the low common-mode edge) to every stress case, beside the
+# bench's own 0.075 (the high edge).
 
 CROSS_CONFIG := benches/crossings.toml
 CROSS_SHORT  := stress tree preamp regen e2c bias headroom thresholds
 CROSS_CASES  := slow_cold fast_cold slow_hot fast_hot_low res_wcs_hbt_bcs res_bcs_hbt_wcs \
-                cm_low_slow_cold cm_low_fast_cold plus3_slow_cold plus3_fast_cold \
-                iref_zero_cold iref_zero_hot
+                plus3_slow_cold plus3_fast_cold iref_zero_cold iref_zero_hot
 
 slow_cold        := $(CROSS_SHORT) --corner slow --at vdd=3.135 --at temp=-40
 slow_hot         := $(CROSS_SHORT) --corner slow --at vdd=3.135 --at temp=85
@@ -64,8 +65,6 @@ fast_hot_low     := $(CROSS_SHORT) --corner fast --at vdd=3.135 --at temp=85
 fast_cold        := $(CROSS_SHORT) --corner fast --at vdd=3.465 --at temp=-40
 res_wcs_hbt_bcs  := $(CROSS_SHORT) --corner res_wcs_hbt_bcs --at vdd=3.135 --at temp=85
 res_bcs_hbt_wcs  := $(CROSS_SHORT) --corner res_bcs_hbt_wcs --at vdd=3.465 --at temp=-40
-cm_low_slow_cold := stress --corner slow --at vdd=3.135 --at temp=-40 --at cmpin=0.125
-cm_low_fast_cold := stress --corner fast --at vdd=3.465 --at temp=-40 --at cmpin=0.125
 plus3_slow_cold  := stress --corner slow --at vdd=3.135 --at temp=-40 --at level_dbfs=3
 plus3_fast_cold  := stress --corner fast --at vdd=3.465 --at temp=-40 --at level_dbfs=3
 iref_zero_cold   := stress headroom --corner fast --at vdd=3.465 --at temp=-40 --at iref_current=0

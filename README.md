@@ -85,6 +85,7 @@ make typ       # the whole converter at typical: 64 codes, ENOB and code error
 make test      # unit tests, the encoder's reset test, then signoff run, whole
 make corners   # every bench at tt, slow and fast, record under runs/
 make mismatch  # 30 threshold samples a corner and the contribution table, record under runs/
+make crossings # each block's shortest bench at the crossings, record under runs/
 ```
 
 `make typ` runs the convert bench through `signoff sim` and prints the 64
@@ -93,6 +94,13 @@ largest forward Vbc and the CPU time. `make mismatch` draws five samples for
 each device group with every other group's mismatch switched off (mm_ok = 0),
 in copies of the project under build/, and prints the rms threshold deviation
 of each slice against the draw-free thresholds.
+
+`make crossings` runs outside CI. It runs each block's shortest bench at the
+crossings of the specification's ranges (slow and cold, slow and hot, fast and
+hot at 3.135 V, fast and cold at 3.465 V, and passives against transistors),
+and the stress bench at both input common-mode edges, at +3 dBFS and with IREF
+at zero. The passive crossings are corners of benches/crossings.toml, because
+signoff's `--at` sets only the supply, the temperature and deck parameters.
 
 ## 3 Tools
 
