@@ -12,7 +12,7 @@ HUBCAT stress bench
 * twice as far down
 .param fin=968.75e6
 .param level_dbfs=0
-.param apin={0.2*vdd/3.3*pwr(10, level_dbfs/20)}
+.param apin={0.2*vdd/3.3*pwr(10,level_dbfs/20)}
 .param cmpin=0.075
 .param cmsrc={vdd-2*cmpin}
 
