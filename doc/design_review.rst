@@ -47,7 +47,8 @@ signoff/pending.
      - At the fast corner a 0.5 V rppd sink drop leaves an L2 sink at 1.54 V.
      - Density 0.07 to 0.13 mA a unit, common-mode window of 25 mV, rsil
        series drops of at least 0.6 V at bcs and 85 C.
-     - vce_stress row at 3.465 V, -40 C and 85 C
+     - vce_stress row at 3.465 V, -40 C and 85 C; make crossings at both
+       common-mode edges and +3 dBFS
    * - R4
      - high
      - An npn pair with its collectors on VDD needs its base in a 20 mV window
@@ -70,8 +71,11 @@ signoff/pending.
    * - R7
      - medium
      - Without IREF every sink base floats and the tree sinks see BVceo.
-     - VB pull-down resistors; IREF is applied with VCC.
-     - stress run with IREF at zero, outside CI (pending)
+     - VB pull-down resistors, and a 670 kohm pull-down on the IREF node that
+       keeps the beta helpers from conducting by avalanche with an open
+       base; IREF is applied with VCC.
+     - make crossings (stress and headroom with IREF at zero, fast and
+       -40 C; bias at 85 C); the converter at 85 C is pending
    * - R8
      - medium
      - Converter-length runs and threshold sweeps exceed the CI aim.
