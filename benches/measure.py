@@ -312,22 +312,32 @@ def t90(time, clock, output, after=0.0, opposite=False):
 # ---------------------------------------------------------------- loop stability
 
 def phase_margin(frequency, loop):
-    """Phase margin of a return ratio T (closed loop A / (1 + T)) at the first
-    frequency where |T| falls through 1."""
+    """Phase margin of a return ratio T (closed loop A / (1 + T)): 180 degrees
+    plus the phase of T where |T| falls through 1, the least over every such
+    crossing in the sweep.
+
+    Where |T| stays at or under 1 over the whole sweep, the Nyquist curve never
+    leaves the unit circle, so no added phase lag can bring it to -1: the loop
+    has no gain crossover and the margin is given as 180 degrees, the value for
+    a crossover at zero phase."""
     frequency, loop = np.asarray(frequency, dtype=float), np.asarray(loop, dtype=complex)
+    if len(frequency) < 2 or len(frequency) != len(loop) or not np.all(np.isfinite(loop)):
+        raise MeasureError("the return ratio is missing or not finite")
     if loop.real[0] <= 0:
         raise MeasureError("the return ratio is not positive at low frequency, so the loop is not negative feedback")
     magnitude = np.abs(loop)
-    if magnitude[0] <= 1:
-        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    if np.all(magnitude <= 1):
+        return 180.0
     falling = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
     if len(falling) == 0:
         raise MeasureError("the loop gain never falls through 1 in the sweep")
-    at = falling[0]
     phase = np.unwrap(np.angle(loop))
-    share = np.log(magnitude[at]) / (np.log(magnitude[at]) - np.log(magnitude[at + 1]))
-    crossing = phase[at] + share * (phase[at + 1] - phase[at])
-    return 180 + np.degrees(crossing)
+    margins = []
+    for at in falling:
+        share = np.log(magnitude[at]) / (np.log(magnitude[at]) - np.log(magnitude[at + 1]))
+        crossing = phase[at] + share * (phase[at + 1] - phase[at])
+        margins.append(180 + np.degrees(crossing))
+    return min(margins)
 
 
 # ---------------------------------------------------------------- netlist and stress

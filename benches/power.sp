@@ -5,6 +5,12 @@ HUBCAT power bench
 
 .include ../spice/hubcat.sp
 
+* KLU and xtrtol as in the converter bench: with the sparse solver and the
+* truncation tolerance that d_cosim sets, this 5 ns run passed 30 minutes on
+* two cores.
+.option klu
+.option xtrtol=7
+
 .param vdd=3.3 vdd_logic=1.2
 .param fin=968.75e6
 .param apin={0.2*pwr(10,-1/20)*vdd/3.3}

@@ -276,3 +276,33 @@ of a fix that a row holds are those of the sign-off run named in the README.
        master data pairs. With 20 fF the converter gives 0.387 V in
        operation at slow (signoff sim convert, schematic). Regeneration at
        slow went from 44 ps to 63 ps.
+   * - clkbuf
+     - The sinks under the lane clock followers reached 0.229 V of Vce at
+       ss, 3.135 V and -40 C with the input common mode at its low edge
+       (stress bench), under the 0.25 V that every sink is held to. Their
+       level shift of 0.53 V in rppd and one diode left too little room once
+       both Vbe grow cold.
+     - The rppd goes from 1.78 to 1.47 kohm, which lifts the sinks by
+       0.09 V. The highest Vce of these sinks was 1.34 V at ff, 3.465 V and
+       85 C before the change.
+   * - preamp bench
+     - At fast the return ratio of the Cherry Hooper loop is 0.996 at low
+       frequency with a single pole near 3 GHz, so it never crosses 1 and
+       the phase margin measure stopped with an error.
+     - A loop whose gain stays at or under 1 over the whole sweep has no
+       gain crossover, and no added phase lag can take it to -1. The
+       measure gives 180 degrees there, and takes the least margin where
+       the gain crosses 1 more than once.
+   * - e2c bench
+     - With the 20 fF latch capacitors the bench lost its operating point at
+       fast, 3.465 V and 85 C in the third of its three clock swings. The
+       seven load latches started from their balanced points, and the
+       divider nodesets were those of the first cut.
+     - Nodesets hold every load latch at the decision of its data input and
+       the divider at the split it keeps in the run (0.32 V).
+   * - power bench
+     - The 5 ns transient at tt passed its 30-minute time-out on a two-core
+       machine with the sparse solver and the truncation tolerance that
+       d_cosim sets.
+     - KLU and xtrtol = 7, as in the converter bench. The run takes 1 CPU
+       minute at tt.

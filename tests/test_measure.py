@@ -273,10 +273,34 @@ class Stability(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.phase_margin(frequency, loop)
 
-    def test_low_gain_fails(self):
+    def test_gain_under_one_has_no_crossover(self):
+        # |T| = 0.5 / ... never reaches 1: no phase lag can make T = -1
         frequency, loop = self.loop(1e9, gain=0.5)
-        with self.assertRaises(measure.MeasureError):
-            measure.phase_margin(frequency, loop)
+        self.assertEqual(measure.phase_margin(frequency, loop), 180.0)
+
+    def test_gain_just_over_one_crosses_near_its_pole(self):
+        # |T| = 1.25 / |1 + jf/1e7| crosses 1 at f = 0.75e7, phase -36.9 deg;
+        # the second pole at 1e9 adds 0.43 deg of lag there
+        frequency, loop = self.loop(1e9, gain=1.25)
+        expected = 180 - math.degrees(math.atan(0.75) + math.atan(0.75e7 / 1e9))
+        self.assertAlmostEqual(measure.phase_margin(frequency, loop), expected, delta=0.5)
+
+    def test_least_of_two_crossings(self):
+        # under 1 at low frequency, a resonant peak over 1, then down again:
+        # the only falling crossing is past the peak, where the phase is near -180
+        frequency = np.logspace(6, 12, 4000)
+        s = 2j * np.pi * frequency
+        w0 = 2 * np.pi * 1e9
+        loop = 0.5 / (1 + s / w0 / 20 + (s / w0) ** 2)
+        margin = measure.phase_margin(frequency, loop)
+        self.assertLess(margin, 10)
+        self.assertGreater(margin, 0)
+
+    def test_missing_or_garbled_loop_fails(self):
+        frequency, loop = self.loop(1e9)
+        for f, t in ((frequency[:1], loop[:1]), (frequency, loop[:-3]), (frequency, np.where(frequency > 1e9, np.nan, loop))):
+            with self.assertRaises(measure.MeasureError):
+                measure.phase_margin(f, t)
 
 
 class OperatingPoint(unittest.TestCase):
