@@ -5,6 +5,11 @@ HUBCAT stress bench
 
 .include ../spice/hubcat.sp
 
+* KLU and xtrtol as in the converter bench. With the sparse solver the run at
+* ff, 3.465 V and 85 C passed its 15-minute time-out on a loaded machine.
+.option klu
+.option xtrtol=7
+
 .param vdd=3.465 vdd_logic=1.32
 
 * full scale at the pins (level_dbfs above it), common mode at the top of

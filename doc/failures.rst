@@ -282,9 +282,14 @@ of a fix that a row holds are those of the sign-off run named in the README.
        (stress bench), under the 0.25 V that every sink is held to. Their
        level shift of 0.53 V in rppd and one diode left too little room once
        both Vbe grow cold.
-     - The rppd goes from 1.78 to 1.47 kohm, which lifts the sinks by
-       0.09 V. The highest Vce of these sinks was 1.34 V at ff, 3.465 V and
-       85 C before the change.
+     - Not mended. An rppd of 1.47 instead of 1.78 kohm lifted these sinks
+       to 0.327 V (1.42 V at ff, 3.465 V and 85 C), and the master tail
+       sinks of the latches then set the row at 0.235 V, where the tail
+       node dips at each clock crossing (0.317 V between crossings). With
+       that change the converter transient at fast stopped at 2.27 ns
+       with a time step too small at the preamp output of slice 0, where
+       no device was near saturation, so the change was taken back. The
+       row stands in signoff/pending.
    * - preamp bench
      - At fast the return ratio of the Cherry Hooper loop is 0.996 at low
        frequency with a single pole near 3 GHz, so it never crosses 1 and
@@ -300,9 +305,11 @@ of a fix that a row holds are those of the sign-off run named in the README.
        divider nodesets were those of the first cut.
      - Nodesets hold every load latch at the decision of its data input and
        the divider at the split it keeps in the run (0.32 V).
-   * - power bench
-     - The 5 ns transient at tt passed its 30-minute time-out on a two-core
-       machine with the sparse solver and the truncation tolerance that
-       d_cosim sets.
-     - KLU and xtrtol = 7, as in the converter bench. The run takes 1 CPU
-       minute at tt.
+   * - power and stress benches
+     - The 5 ns transients passed their time-outs in the sign-off run (power
+       at tt after 30 minutes, stress at ff, 3.465 V and 85 C after 15),
+       with the sparse solver and the truncation tolerance that d_cosim
+       sets. The stress run alone took more than 12 minutes there.
+     - KLU and xtrtol = 7, as in the converter bench. Power takes 1 CPU
+       minute at tt, and the stress run at ff and 85 C 1.3 minutes for
+       both of its common-mode edges.

@@ -113,8 +113,8 @@ XRTB2 ETB2 VSS VSS rppd w=1u l=1.7u b=0 m=2
 * ------------------------------------------------------------ lane clock followers
 XQLP VCC BP LCKP VSS npn13G2 Nx=1 selft=0                       ; 300 uA into one ecl2cmos and 50 fF
 XQLN VCC BN LCKN VSS npn13G2 Nx=1 selft=0
-XRLP1 LCKP LCKPD VSS rppd w=1u l=5.5u b=0              ; 1.47 kohm, 0.44 V, sink Vce 0.33 V at ss cold, 1.44 V at ff hot
-XRLN1 LCKN LCKND VSS rppd w=1u l=5.5u b=0
+XRLP1 LCKP LCKPD VSS rppd w=1u l=6.6u b=0              ; 1.78 kohm, 0.53 V
+XRLN1 LCKN LCKND VSS rppd w=1u l=6.6u b=0
 XDLP LCKPD LCKPD LCKPS VSS npn13G2 Nx=3 selft=0
 XDLN LCKND LCKND LCKNS VSS npn13G2 Nx=3 selft=0
 XQLP1 LCKPS VBS ELP VSS npn13G2 Nx=1 selft=0 m=3
