@@ -146,7 +146,8 @@ signoff/pending.
      - vbc_convert row (largest forward Vbc of a switching or signal npn13G2
        over the converter transient, every corner), vbc_clock row (stress
        bench, 0.6 V p-p clock, 3.465 V at -40 C and 85 C), function and enob
-       at fast
+       at fast; at +3 dBFS, ff and -40 C the top slice's transimpedance pair
+       reaches 0.414 V (runs/2026-12-22-crossings-plus3.md, pending)
    * - R18
      - high
      - Threshold mismatch of 4.0 mV rms at slice 3 and 5.7 mV at the outer
@@ -166,7 +167,8 @@ signoff/pending.
        at 0.06 V at slow and 85 C.
      - Every level shift in series with a sink is made of diodes or rppd.
      - vce_stress row at 3.465 V, -40 C and 85 C; sink_vce row (least sink
-       Vce at slow, 85 C, input common mode at its low edge)
+       Vce at slow, 85 C, input common mode at its low edge) and sink_vce_cold
+       row (the same at -40 C, 0.234 V against 0.25 V, pending)
    * - R20
      - high
      - The ECL-to-CMOS input pair saturates (Vbc +0.7 to +0.88 V), which
@@ -205,6 +207,7 @@ signoff/pending.
      - medium
      - CI took 2781 s on 8 cores and 375 CPU minutes, past the 2-hour limit on
        a 2-core machine.
-     - The fixes of R21 and R22. .ci/run prints its wall time and the CPU
+     - The fixes of R21 and R22. The converter, power and stress benches
+       run on KLU with xtrtol = 7. .ci/run prints its wall time and the CPU
        time of every child process.
      - .ci/run output (CI CPU time under 200 minutes)
