@@ -7,7 +7,7 @@ SIGNOFF := signoff
 PYTHON  := python3
 JOBS    := $(shell nproc)
 
-.PHONY: all rtl typ corners mismatch crossings test unit signoff clean
+.PHONY: all rtl layout extract typ corners mismatch crossings test unit signoff clean
 
 all: typ
 
@@ -19,9 +19,35 @@ build/rtl/encoder.vvp: rtl/encoder.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# ---------------------------------------------------------------- drawn slice
+# The GDS and the extraction stay under build/. The PNG is committed for the
+# datasheet. Magic's own netlist comes from signoff extract with the
+# project's extraction switched off (pex empty); layout/extracted.py then
+# writes the netlist that every bench simulates.
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KPYTHON      := $(or $(PYTHON_EXE),python3)
+SLICE_SPICE  := spice/slice.sp spice/tree_l2.sp spice/preamp.sp spice/latch.sp
+
+layout: build/layout/slice.gds doc/slice_layout.png
+
+build/layout/slice.gds: layout/slice.py layout/netlist.py $(SLICE_SPICE)
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KPYTHON) layout/slice.py $@
+
+doc/slice_layout.png: build/layout/slice.gds layout/plot.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KPYTHON) layout/plot.py $< $@
+
+extract: build/layout/slice_pex.spice
+
+build/layout/slice_pex.spice: build/layout/slice.gds layout/extracted.py layout/netlist.py
+	rm -rf build/layout/magic
+	$(SIGNOFF) extract signoff/slice.toml -D pex= --out build/layout/magic
+	$(PYTHON) layout/extracted.py build/layout/magic/netlists/slice.spice spice/slice.sp $@
+
 # ---------------------------------------------------------------- converter at typical
 
-typ: rtl
+typ: rtl extract
 	-$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/typ -j 1
 	@grep -h "^record:" build/typ/spec/convert/tt/post.log
 
@@ -30,14 +56,14 @@ typ: rtl
 
 BENCHES := convert tree thresholds regen preamp bias e2c stress power headroom
 
-corners: rtl
+corners: rtl extract
 	mkdir -p build/corners
 	-$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt,slow,fast --samples 0 --out build/corners/sim -j $(JOBS) \
 		> build/corners/signoff.log 2>&1
 	cp build/corners/signoff.log build/corners/sim/
 	$(PYTHON) benches/record.py build/corners/sim corners
 
-mismatch: rtl
+mismatch: rtl extract
 	mkdir -p build/mismatch
 	-$(SIGNOFF) sim $(CONFIG) thresholds --corner tt,slow,fast --samples 30 --out build/mismatch/sim -j $(JOBS) \
 		> build/mismatch/signoff.log 2>&1
@@ -70,7 +96,7 @@ plus3_fast_cold  := stress --corner fast --at vdd=3.465 --at temp=-40 --at level
 iref_zero_cold   := stress headroom --corner fast --at vdd=3.465 --at temp=-40 --at iref_current=0
 iref_zero_hot    := bias --corner fast --at vdd=3.465 --at temp=85 --at iref_current=0
 
-crossings: rtl
+crossings: rtl extract
 	rm -rf build/cross
 	mkdir -p build/cross
 	-$(MAKE) -j 2 -k $(CROSS_CASES:%=build/cross/%.log)
@@ -87,7 +113,8 @@ unit: rtl
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	bash tests/test_encoder.sh
 
-signoff: rtl
+signoff: rtl extract
+	$(SIGNOFF) run signoff/slice.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 clean:

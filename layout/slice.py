@@ -13,6 +13,8 @@ sys.path.append(str(KIT))
 sys.path.append(str(KIT / "pycell4klayout-api/source/python"))
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
+from netlist import flatten, read_subckts  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/layout/slice.gds"
 
@@ -33,48 +35,8 @@ LAYER = {
 }
 
 # ---------------------------------------------------------------- schematic
-# The devices are read from the schematic, so that the layout holds exactly
-# its instances and sizes. Names are flattened (xpre.XQSP1, net xpre.cola).
-
-
-def read_subckts(path, found=None):
-    found = {} if found is None else found
-    lines, current = [], None
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".include":
-            read_subckts(path.parent / words[1], found)
-        elif head == ".subckt":
-            current = found[words[1]] = {"ports": words[2:], "devices": []}
-        elif head == ".ends":
-            current = None
-        elif current is not None and not head.startswith("."):
-            current["devices"].append(words)
-    return found
-
-
-def flatten(subckts, name, prefix="", nets=None):
-    nets = nets or {port: port for port in subckts[name]["ports"]}
-    devices = {}
-    for words in subckts[name]["devices"]:
-        nodes = [word for word in words[1:] if "=" not in word]
-        params = dict(word.split("=") for word in words[1:] if "=" in word)
-        model, nodes = nodes[-1], nodes[:-1]
-        mapped = [nets.get(node, prefix + node) for node in nodes]
-        if model in subckts:
-            inner = dict(zip(subckts[model]["ports"], mapped))
-            devices.update(flatten(subckts, model, prefix + words[0] + ".", inner))
-        else:
-            devices[prefix + words[0]] = {"model": model, "nets": mapped, "params": params}
-    return devices
-
+# The devices and their sizes are read from the schematic itself, so the
+# layout holds exactly its instances.
 
 SUBCKTS = read_subckts(ROOT / "spice/slice.sp")
 PORTS = SUBCKTS["slice"]["ports"]
@@ -128,9 +90,10 @@ def footprint(name):
 
 
 # ---------------------------------------------------------------- floorplan
-# Rows from bottom to top. Matched groups are written out, and every other
-# device follows in rows of its block and kind. "D" is a dummy resistor like
-# its nearest neighbour in the row, with both ends on VSS.
+# Rows from bottom to top. Matched groups are written out, and the other
+# devices of a block are packed by kind where (BLOCK, KIND) stands. "D" is a
+# dummy resistor like its nearest neighbour in the row, with both ends on
+# VSS.
 
 
 def units(prefix, numbers):
@@ -150,58 +113,111 @@ def checkerboard(first, second):
     return rows
 
 
-def interdigitated(first, second, dummies=(True, True)):
-    row = ["D"] if dummies[0] else []
+def interdigitated(first, second):
+    row = ["D"]
     for a, b in zip(first, second):
         row += [a, b]
-    return row + (["D"] if dummies[1] else [])
+    return row + ["D"]
 
 
 L2, PRE, LAT = "xl2.", "xpre.", "xlat."
 
+SIDES = ("SP", "SN", "RN", "RP")
+
+followers = checkerboard(units(L2 + "XQFP", range(1, 8)), units(L2 + "XQFN", range(1, 8)))
+signal = checkerboard(units(PRE + "XQSP", range(1, 9)), units(PRE + "XQSN", range(1, 9)))
+reference = checkerboard(units(PRE + "XQRN", range(1, 9)), units(PRE + "XQRP", range(1, 9)))
+tail_sinks = [f"{PRE}XQT{side}{k}" for k in range(1, 9) for side in SIDES]
+tail_rppd = [f"{PRE}XRT{side}{k}" for k in range(1, 9) for side in SIDES]
+tail_rsil = [f"{PRE}XRT{side}{k}S" for k in range(1, 9) for side in SIDES]
+l2_sinks = [f"{L2}XQS{side}0{k}" for k in (1, 3, 5, 7) for side in "PN"]
+l2_emitters = [f"{L2}XRS{side}0{k}" for k in (1, 3, 5, 7) for side in "PN"]
 loads_a = [f"{PRE}XRLA{string}{unit}" for string in range(1, 5) for unit in range(1, 5)]
 loads_b = [f"{PRE}XRLB{string}{unit}" for string in range(1, 5) for unit in range(1, 5)]
-sinks = [f"{PRE}XQT{side}{k}" for k in range(1, 9) for side in ("SP", "SN", "RN", "RP")]
+quads = units(LAT, ("XQM3", "XQM1", "XQM2", "XQM4", "XQM5", "XQM6",
+                    "XQS3", "XQS1", "XQS2", "XQS4", "XQS5", "XQS6"))
+summing = units(PRE, ("XQKA", "XQTA1", "XQTA2", "XDKA", "XQCA", "XQCB", "XDKB", "XQTB2", "XQTB1", "XQKB"))
 
-MATCHED = [
-    *checkerboard(units(L2 + "XQFP", range(1, 8)), units(L2 + "XQFN", range(1, 8))),
-    *checkerboard(units(PRE + "XQSP", range(1, 9)), units(PRE + "XQSN", range(1, 9))),
-    *checkerboard(units(PRE + "XQRN", range(1, 9)), units(PRE + "XQRP", range(1, 9))),
-    interdigitated(units(PRE + "XRDS", range(1, 9)), units(PRE + "XRDR", range(1, 9))),
-    interdigitated(loads_a[:8], loads_b[:8], (True, True)),
-    interdigitated(loads_a[8:], loads_b[8:], (True, True)),
-    interdigitated(units(PRE + "XRFA", range(1, 5)), units(PRE + "XRFB", range(1, 5))),
-    interdigitated([PRE + "XRCA"], [PRE + "XRCB"]),
-    sinks[:16],
-    sinks[16:],
-    units(LAT, ("XQM3", "XQM1", "XQM2", "XQM4", "XQM5", "XQM6")),
-    units(LAT, ("XQS3", "XQS1", "XQS2", "XQS4", "XQS5", "XQS6")),
+
+def load_row(first, second):
+    """Two strings a side, the second mirrored, so that the four units on
+    the summing nodes meet in the middle of the row."""
+    left = interdigitated(loads_a[first:first + 4], loads_b[first:first + 4])[:-1]
+    right = interdigitated(loads_b[second:second + 4], loads_a[second:second + 4])[:-1]
+    return left + right[::-1]
+
+
+# Each group sits beside or next to the groups that it wires to: the tail
+# sinks under the input pairs, the level-2 followers beside the signal pair,
+# and above it the cascodes, the transimpedance pair and the loads, all
+# centred on the summing nodes. The latch follows.
+FLOOR = [
+    tail_rsil,
+    tail_rppd,
+    tail_sinks[:16],
+    tail_sinks[16:],
+    interdigitated(units(PRE + "XRDS", range(1, 9)), units(PRE + "XRDR", range(1, 9)))
+    + [L2 + "XRSP", L2 + "XRSN"] + l2_emitters,
+    reference[0] + [L2 + "XDP", L2 + "XDN"] + l2_sinks[:2],
+    reference[1] + l2_sinks[2:],
+    signal[0] + followers[0],
+    signal[1] + followers[1],
+    summing,
+    interdigitated(units(PRE + "XRFA", range(1, 5)), units(PRE + "XRFB", range(1, 5)))
+    + interdigitated([PRE + "XRCA"], [PRE + "XRCB"]),
+    load_row(0, 4),
+    load_row(8, 12),
+    (PRE, "npn13G2"),
+    (PRE, "rppd"),
+    quads,
+    (LAT, "npn13G2"),
     interdigitated([LAT + "XRMP"], [LAT + "XRMN"]) + interdigitated([LAT + "XRSP"], [LAT + "XRSN"]),
+    (LAT, "rppd"),
+    (LAT, "cap_cmim"),
 ]
 
 
-def leftover_rows():
-    placed = {name for row in MATCHED for name in row}
-    rows = []
-    for prefix in (L2, PRE, LAT):
-        names = [name for name in DEVICES if name.startswith(prefix) and name not in placed]
-        for model in ("npn13G2", "rppd", "rsil", "cap_cmim"):
-            group = [name for name in names if DEVICES[name]["model"] == model]
-            group.sort(key=lambda name: -footprint(name)[1])
+def packed(names):
+    """Rows of at most ROW_WIDTH, tallest devices first."""
+    rows, row, width = [], [], 0.0
+    for name in sorted(names, key=lambda name: -footprint(name)[1]):
+        size = footprint(name)[0] + GAP
+        if row and width + size > ROW_WIDTH:
+            rows.append(row)
             row, width = [], 0.0
-            for name in group:
-                size = footprint(name)[0] + GAP
-                if row and width + size > ROW_WIDTH:
-                    rows.append(row)
-                    row, width = [], 0.0
-                row.append(name)
-                width += size
-            if row:
-                rows.append(row)
+        row.append(name)
+        width += size
+    return rows + ([row] if row else [])
+
+
+def floor_rows():
+    placed = {name for row in FLOOR if isinstance(row, list) for name in row}
+    rows = []
+    for row in FLOOR:
+        if isinstance(row, list):
+            rows.append(row)
+            continue
+        prefix, model = row
+        rows += packed([name for name, device in DEVICES.items()
+                        if name.startswith(prefix) and device["model"] == model and name not in placed])
+    left = set(DEVICES) - {name for row in rows for name in row}
+    if left:
+        raise SystemExit(f"not placed: {sorted(left)}")
     return rows
 
 
-ROWS = MATCHED + leftover_rows()
+ROWS = floor_rows()
+
+# Signal and latch nets keep an empty track or column beside them, because
+# coupling between the two halves of a differential node counts twice.
+FAST = {"l2p", "l2n", "prep", "pren", "OUTP", "OUTN", "CKP", "CKN"} | {
+    PRE + net for net in ("suma", "sumb", "cola", "colb", "tiap", "tian", "tiapd", "tiand")} | {
+    LAT + net for net in ("mp", "mn", "sp", "sn", "fmp", "fmn", "mpd", "mnd", "spd", "snd")}
+
+# Inner nets probed by the benches are labelled too, because the extraction
+# names a net of a symmetric group only from a label.
+PROBED = ["xpre.ntail", "xpre.stsp1"]
+LABEL = lambda net: net.replace(".", "_")
 
 # ---------------------------------------------------------------- pins
 # A pin is where a terminal reaches Metal2, and the channel it leaves for:
@@ -338,9 +354,16 @@ def stack(x, y, high):
 
 
 def left_edge(intervals):
-    """Track of each (net, x0, x1), packing intervals that do not overlap."""
+    """Track of each (net, x0, x1), packing intervals that do not overlap.
+    A fast net gets a track of its own with an empty track above it."""
     ends, tracks = [], {}
+    for net, _, x1 in intervals:
+        if net in FAST:
+            tracks[net] = len(ends)
+            ends += [float("inf"), float("inf")]
     for net, x0, x1 in sorted(intervals, key=lambda item: item[1]):
+        if net in FAST:
+            continue
         for track, end in enumerate(ends):
             if x0 > end + PITCH:
                 ends[track] = x1
@@ -355,19 +378,21 @@ def left_edge(intervals):
 # ---------------------------------------------------------------- build
 
 def build():
-    # rows: devices left to right, a substrate tap first
-    rows = []
+    # rows: a substrate tap and the devices left to right, centred
+    items = []
     for row in ROWS:
         flips = orient(row)
-        x, pins, spots, height = 0.0, [], [], 0.0
-        for index, name in enumerate(["TAP"] + row):
-            real = nearest_real(row, index - 1) if name == "D" else name
-            width, tall = footprint(real)
-            spots.append((real, x, flips[index - 1] if index else False))
-            pins += device_pins(name, real, x, flips[index - 1] if index else False)
-            height = max(height, tall)
-            x += width + GAP
-        rows.append({"spots": spots, "pins": pins, "height": height, "width": x})
+        items.append([("TAP", "TAP", False)] + [(name, nearest_real(row, index) if name == "D" else name, flips[index])
+                                                 for index, name in enumerate(row)])
+    widths = [sum(footprint(real)[0] + GAP for _, real, _ in item) for item in items]
+    rows = []
+    for item, width in zip(items, widths):
+        x, pins, spots = round((max(widths) - width) / 2, 1), [], []
+        for name, real, flip in item:
+            spots.append((real, x))
+            pins += device_pins(name, real, x, flip)
+            x += footprint(real)[0] + GAP
+        rows.append({"spots": spots, "pins": pins, "height": max(footprint(real)[1] for _, real, _ in item)})
 
     # channels: 2k below row k and 2k + 1 above it
     channel_nets = {}
@@ -379,23 +404,25 @@ def build():
     # kept clear of the capacitor stacks
     blocked = [(2 * number, pin.x) for number, row in enumerate(rows) for pin in row["pins"] if pin.stacked]
     columns, trunks = {}, {}
-    for net in sorted(channel_nets, key=lambda n: -len(channel_nets[n])):
+    for net in sorted(channel_nets, key=lambda n: (n not in FAST, -len(channel_nets[n]))):
         used = channel_nets[net]
         if len(used) < 2:
             continue
         low, high = min(used), max(used)
         xs = sorted(pin.x for row in rows for pin in row["pins"] if pin.net == net)
         home = round(xs[len(xs) // 2] / PITCH)
+        reach = (-1, 0, 1) if net in FAST else (0,)
         for step in range(2000):
             column = home + (step + 1) // 2 * (1 if step % 2 else -1)
             x = column * PITCH
-            if column < 0:
+            if column < 1:
                 continue
-            if any(not (high < a or low > b) for a, b in columns.get(column, [])):
+            if any(not (high < a or low > b) for near in reach for a, b in columns.get(column + near, [])):
                 continue
             if any(low <= channel <= high and abs(x - bx) < 0.75 for channel, bx in blocked):
                 continue
-            columns.setdefault(column, []).append((low, high))
+            for near in reach:
+                columns.setdefault(column + near, []).append((low, high))
             trunks[net] = (x, low, high)
             break
 
@@ -433,7 +460,7 @@ def build():
 
     # devices and their pins
     for number, row in enumerate(rows):
-        for real, x, _ in row["spots"]:
+        for real, x in row["spots"]:
             cell = device_cell(real)
             box = cell.dbbox()
             TOP.insert(db.DCellInstArray(cell.cell_index(),
@@ -458,14 +485,14 @@ def build():
         for y_track in ys:
             via("V3", x, y_track)
 
-    # port labels on their tracks
-    for port in PORTS:
-        channel = min(channel for channel in channel_nets[port])
-        _, x0, x1 = tracks[(channel, port)]
-        y_track = track_y[(channel, port)]
-        x = (x0 + x1) / 2
+    # port labels on their tracks, and the inner nets that benches probe
+    for net in PORTS + PROBED:
+        channel = min(channel for channel in channel_nets[net])
+        _, x0, x1 = tracks[(channel, net)]
+        y_track = track_y[(channel, net)]
+        x = round((x0 + x1) / 2 / 0.005) * 0.005
         rect("M3PIN", x - WIRE / 2, y_track - WIRE / 2, x + WIRE / 2, y_track + WIRE / 2)
-        TOP.shapes(LAYERS["M3TXT"]).insert(db.DText(port, db.DTrans(x, y_track)))
+        TOP.shapes(LAYERS["M3TXT"]).insert(db.DText(LABEL(net), db.DTrans(x, y_track)))
 
     return rows
 
