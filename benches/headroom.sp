@@ -62,12 +62,12 @@ echo "vcc_ma = $&vcc_ma"
 * block. Its rppd (w=1u l=3.66u) and the reference rppd (w=1u l=1.7u) are the
 * same film; 0.498 is their resistance ratio from the kit's sheet and end
 * resistance, so the ratio below is unit current over its nominal 50 uA share.
-let vce = v(xdut.xs3.xpre.esigp) - v(xdut.xs3.xpre.ntail)
+let vce = v(xdut.xs3.xpre_esigp) - v(xdut.xs3.xpre_ntail)
 echo "tail_vce_v = $&vce"
 
 * no ratio without a reference drop, as with IREF at zero
 if v(xdut.xbias.emitter) > 1e-3
-  let ratio = 2*0.498*(v(xdut.xs3.xpre.ntail)-v(xdut.xs3.xpre.stsp1))/v(xdut.xbias.emitter)
+  let ratio = 2*0.498*(v(xdut.xs3.xpre_ntail)-v(xdut.xs3.xpre_stsp1))/v(xdut.xbias.emitter)
   echo "tail_ratio = $&ratio"
 end
 .endc

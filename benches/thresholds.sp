@@ -69,20 +69,20 @@ rpulll vcc lckp 100k
 
 .control
 save v(inp) v(inn)
-+ v(xdut.xs0.xlat.mp) v(xdut.xs0.xlat.mn) v(xdut.xs1.xlat.mp) v(xdut.xs1.xlat.mn)
-+ v(xdut.xs2.xlat.mp) v(xdut.xs2.xlat.mn) v(xdut.xs3.xlat.mp) v(xdut.xs3.xlat.mn)
-+ v(xdut.xs4.xlat.mp) v(xdut.xs4.xlat.mn) v(xdut.xs5.xlat.mp) v(xdut.xs5.xlat.mn)
-+ v(xdut.xs6.xlat.mp) v(xdut.xs6.xlat.mn)
++ v(xdut.xs0.xlat_mp) v(xdut.xs0.xlat_mn) v(xdut.xs1.xlat_mp) v(xdut.xs1.xlat_mn)
++ v(xdut.xs2.xlat_mp) v(xdut.xs2.xlat_mn) v(xdut.xs3.xlat_mp) v(xdut.xs3.xlat_mn)
++ v(xdut.xs4.xlat_mp) v(xdut.xs4.xlat_mn) v(xdut.xs5.xlat_mp) v(xdut.xs5.xlat_mn)
++ v(xdut.xs6.xlat_mp) v(xdut.xs6.xlat_mn)
 dc vhalf -0.2 0.2 2m
 set wr_singlescale
 let vid = v(inp) - v(inn)
-let m0 = v(xdut.xs0.xlat.mp) - v(xdut.xs0.xlat.mn)
-let m1 = v(xdut.xs1.xlat.mp) - v(xdut.xs1.xlat.mn)
-let m2 = v(xdut.xs2.xlat.mp) - v(xdut.xs2.xlat.mn)
-let m3 = v(xdut.xs3.xlat.mp) - v(xdut.xs3.xlat.mn)
-let m4 = v(xdut.xs4.xlat.mp) - v(xdut.xs4.xlat.mn)
-let m5 = v(xdut.xs5.xlat.mp) - v(xdut.xs5.xlat.mn)
-let m6 = v(xdut.xs6.xlat.mp) - v(xdut.xs6.xlat.mn)
+let m0 = v(xdut.xs0.xlat_mp) - v(xdut.xs0.xlat_mn)
+let m1 = v(xdut.xs1.xlat_mp) - v(xdut.xs1.xlat_mn)
+let m2 = v(xdut.xs2.xlat_mp) - v(xdut.xs2.xlat_mn)
+let m3 = v(xdut.xs3.xlat_mp) - v(xdut.xs3.xlat_mn)
+let m4 = v(xdut.xs4.xlat_mp) - v(xdut.xs4.xlat_mn)
+let m5 = v(xdut.xs5.xlat_mp) - v(xdut.xs5.xlat_mn)
+let m6 = v(xdut.xs6.xlat_mp) - v(xdut.xs6.xlat_mn)
 wrdata thresholds.txt vid m0 m1 m2 m3 m4 m5 m6
 rusage time
 .endc

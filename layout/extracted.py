@@ -46,10 +46,49 @@ def convert(text, groups):
     return "\n".join(lines) + "\n", split
 
 
+# Magic gives each resistor body a net of its own, tied to ground through
+# 1e15 ohm. Seven slices of such nets kept the tree bench in gmin stepping
+# for more than 12 minutes. The bodies are taken as VSS, so that their
+# coupling loads the nets around them as capacitance to ground. Couplings
+# under 0.1 fF (some 70% of the capacitors, 4% of the capacitance) are also
+# moved to ground at both ends, which keeps the matrix sparse.
+
+SMALL = 0.1e-15
+
+
+def reduced(text, ground="VSS"):
+    floating = {line.split()[1] for line in text.splitlines() if line.startswith("Rfloat")}
+    to_ground, couplings, others = defaultdict(float), defaultdict(float), []
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("Rfloat"):
+            continue
+        if not line.startswith("C"):
+            others.append(line)
+            continue
+        a, b = (ground if node in floating or node == "0" else node for node in words[1:3])
+        value = float(words[3])
+        if a == b:
+            continue
+        if ground in (a, b):
+            to_ground[b if a == ground else a] += value
+        elif value < SMALL:
+            to_ground[a] += value
+            to_ground[b] += value
+        else:
+            couplings[tuple(sorted((a, b)))] += value
+    capacitors = [f"Cc{k} {a} {b} {value:.4e}" for k, ((a, b), value) in enumerate(sorted(couplings.items()))]
+    capacitors += [f"Cg{k} {net} {ground} {value:.4e}" for k, (net, value) in enumerate(sorted(to_ground.items()))]
+    end = max(k for k, line in enumerate(others) if line.lower().startswith(".ends"))
+    return "\n".join(others[:end] + capacitors + others[end:]) + "\n", len(floating)
+
+
 def main(source, schematic, target):
     text, split = convert(open(source).read(), units_in_parallel(schematic))
+    text, bodies = reduced(text)
     open(target, "w").write(text)
-    print(f"{target}: {split} merged npn13G2 devices split into their units, selft=0 on every npn13G2")
+    print(f"{target}: {split} merged npn13G2 devices split into their units, selft=0 on every npn13G2, "
+          f"{bodies} resistor bodies taken as VSS")
 
 
 if __name__ == "__main__":
