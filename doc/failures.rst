@@ -276,3 +276,31 @@ of a fix that a row holds are those of the sign-off run named in the README.
        master data pairs. With 20 fF the converter gives 0.387 V in
        operation at slow (signoff sim convert, schematic). Regeneration at
        slow went from 44 ps to 63 ps.
+   * - slice layout
+     - The first floorplan, with each block's devices packed in rows of
+       their kind, put 60 fF of wiring on the summing node xpre.suma and
+       9 fF between suma and sumb. The extracted preamp bandwidth fell from
+       11.3 GHz (schematic) to 5.1 GHz, and dropping only the summing nodes'
+       capacitance restored 11.7 GHz (slice gain bench at tt).
+     - The cascodes, the transimpedance pair, the clamps and the loads are
+       placed in rows centred on the summing nodes, with the load strings
+       mirrored so that their summing ends meet, and every signal and latch
+       net keeps an empty track or trunk column beside it. The extracted
+       bandwidth is 8.7 GHz, with 23 fF on suma.
+   * - slice layout
+     - signoff extract merges parallel npn13G2 units into one device (the
+       eight units of each input pair into one of Nx = 8), which would take
+       one mismatch draw in place of eight, and writes no selft, so the
+       kit's thermal node returns NaN.
+     - layout/extracted.py splits each merged device back into the
+       schematic's units and adds selft = 0 to every npn13G2. The result is
+       the slice's own extraction (extracted = "path").
+   * - slice extraction
+     - The tree bench on seven extracted slices stayed in dynamic gmin
+       stepping for more than 12 minutes (singular matrix at a load-string
+       node), against 45 s on the schematic. Magic gives each of the 179
+       resistor bodies a net of its own, tied to ground by 1e15 ohm.
+     - The bodies are taken as VSS in the simulated netlist, so their
+       coupling becomes capacitance to ground on the nets around them, and
+       couplings under 0.1 fF are moved to ground at both ends. The bench
+       takes 55 s, with the same gmin stepping as the schematic.
