@@ -226,3 +226,68 @@ the schematic run of the same bench and corner.
      - 120.7 ps
      - 57.6 ps
      - regen
+   * - Largest code error, 64-sample sine
+     - at most 1 LSB
+     - 1 LSB
+     - 0 LSB
+     - convert
+   * - ENOB, 968.75 MHz at -1 dBFS
+     - at least 2.5 bit
+     - 2.694 bit
+     - 2.978 bit
+     - convert
+   * - ENOB stretch
+     - at least 2.8 bit
+     - 2.694 bit (missed)
+     - 2.978 bit
+     - convert
+   * - Lane capture margin
+     - at least 100 ps
+     - 202.1 ps
+     - 228.7 ps
+     - convert
+   * - Largest forward Vbc, converter transient
+     - at most 0.4 V
+     - 0.360 V
+     - 0.348 V
+     - convert
+   * - CPU time of the converter transient
+     - at most 600 s
+     - 312.7 s
+     - 309.8 s
+     - convert
+
+Both converter runs fell back to gmin stepping twice at the operating point
+(op_convert, pending). The extracted wiring slows the latch most: with the
+capacitance of the latch nets alone removed from the extraction, the
+regeneration bench gives 57.7 ps, and the slave load nodes account for most
+of it. The same bench on the extraction gives 126.5 ps at slow and 119.3 ps
+at fast (``--corner slow`` and ``--corner fast``).
+
+Two benches that probe inner nets of the slice were checked on the
+extraction as well. The headroom bench gives a tail current ratio of 1.0057
+at slow, and the nominal threshold sweep at tt (``--samples 0``) gives an LSB
+of 50.05 mV and an error of 0.0002 LSB.
+
+7 Benches
+=========
+
+The benches below instantiate the slice, so they simulate the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Instance of
+     - Benches
+   * - slice, through spice/hubcat.sp
+     - convert, power, stress, headroom, thresholds
+   * - slice, in the deck
+     - tree, regen, and gain of signoff/slice.toml
+   * - tree_l2, preamp and latch apart
+     - preamp (three copies), e2c (latches only)
+
+Extracted nets are flat, so a bench probes xs3.xpre_esigp where the
+schematic had xs3.xpre.esigp. The headroom and threshold benches use these
+names, and a schematic run of them (``--schematic``) no longer finds their
+probes.

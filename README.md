@@ -22,8 +22,9 @@ IREF -> BIAS (reference, beta helpers) -> VBQ, VBS            D_EVEN, D_ODD, LAN
 ## 1 Results
 
 The table below is signoff's spec/table.md of the run named under it. Every
-figure comes from the schematic (no block is drawn yet), at the corners of the
-locked limits file. A row that is not met, or not measured, stands in
+figure comes from the schematic, at the corners of the locked limits file,
+because the slice was drawn after that run. The slice's figures on its
+extraction are in doc/slice_layout.rst. A row that is not met, or not measured, stands in
 signoff/pending with its reason.
 
 Run: `bash .ci/run` in a clean clone of commit 6860201 with an empty HOME
@@ -81,6 +82,8 @@ figures in build/signoff/hubcat/spec.
 ## 2 Commands
 
 ```
+make layout    # the drawn slice: build/layout/slice.gds and doc/slice_layout.png
+make extract   # the slice's extraction that every bench simulates
 make typ       # the whole converter at typical: 64 codes, ENOB and code error
 make test      # unit tests, the encoder's reset test, then signoff run, whole
 make corners   # every bench at tt, slow and fast, record under runs/
@@ -94,6 +97,13 @@ largest forward Vbc and the CPU time. `make mismatch` draws five samples for
 each device group with every other group's mismatch switched off (mm_ok = 0),
 in copies of the project under build/, and prints the rms threshold deviation
 of each slice against the draw-free thresholds.
+
+`make layout` runs layout/slice.py, which places the kit's PCells for every
+device of spice/slice.sp and wires them, and plots the cell. `make extract`
+runs Magic's C-only extraction through `signoff extract` and writes
+build/layout/slice_pex.spice, which both signoff/slice.toml (DRC, LVS, gain
+and area of the slice) and signoff/hubcat.toml name as the slice's
+extraction. doc/slice_layout.rst describes the layout and its figures.
 
 `make crossings` runs outside CI. It runs each block's shortest bench at the
 crossings of the specification's ranges (slow and cold, slow and hot, fast and
@@ -118,8 +128,9 @@ signoff/pending, with its reason.
 |---|---|
 | spice/ | One hand-written subcircuit a block, and the top level hubcat.sp |
 | rtl/encoder.sv | Lane registers, majority bubble correction, Gray coding |
+| layout/ | The slice's layout script, its plot and the extraction post-processing |
 | benches/ | ngspice decks, the measurement module measure.py, the power script, the mismatch table and the run recorder |
-| signoff/ | The locked limits (unchanged copy), hubcat.toml and the pending list |
+| signoff/ | The locked limits (unchanged copy), hubcat.toml, slice.toml and the pending list |
 | tests/ | Unit tests of the measurements, the encoder's Icarus test, cases |
 | doc/ | Design review table and design failures |
 | runs/ | Dated records of runs and of the attempts on a missed row |
