@@ -2,9 +2,9 @@
 .. slice_layout.rst    drawn comparator slice of HUBCAT
 .. ----------------------------------------------------------------------
 
-=============================
+==============================
 HUBCAT comparator slice layout
-=============================
+==============================
 
 1 Design
 ========

@@ -217,7 +217,10 @@ FAST = {"l2p", "l2n", "prep", "pren", "OUTP", "OUTN", "CKP", "CKN"} | {
 # Inner nets probed by the benches are labelled too, because the extraction
 # names a net of a symmetric group only from a label.
 PROBED = ["xpre.ntail", "xpre.stsp1"]
-LABEL = lambda net: net.replace(".", "_")
+
+
+def label(net):
+    return net.replace(".", "_")
 
 # ---------------------------------------------------------------- pins
 # A pin is where a terminal reaches Metal2, and the channel it leaves for:
@@ -492,7 +495,7 @@ def build():
         y_track = track_y[(channel, net)]
         x = round((x0 + x1) / 2 / 0.005) * 0.005
         rect("M3PIN", x - WIRE / 2, y_track - WIRE / 2, x + WIRE / 2, y_track + WIRE / 2)
-        TOP.shapes(LAYERS["M3TXT"]).insert(db.DText(LABEL(net), db.DTrans(x, y_track)))
+        TOP.shapes(LAYERS["M3TXT"]).insert(db.DText(label(net), db.DTrans(x, y_track)))
 
     return rows
 
