@@ -157,9 +157,9 @@ layout/extracted.py turns it into the slice's own extraction
        to ground by 1e15 ohm, which kept the tree bench in gmin stepping
        for more than 12 minutes
 
-Magic's netlist holds 2,153 fF, of which the simulated one keeps 1,794 fF in
-919 capacitors. The difference is the capacitance between resistor bodies
-and the substrate.
+In the netlists that ``make extract`` writes, Magic's holds 2,153 fF and the
+simulated one keeps 1,794 fF in 919 capacitors. The difference is the
+capacitance between resistor bodies and the substrate.
 
 6 Results
 =========
@@ -194,8 +194,10 @@ those of signoff/slice.toml, from ``signoff run signoff/slice.toml -j 2``
      -
 
 The gain limit lies 1.2 dB under the lowest corner of the schematic
-(13.2 dB at fast), and the extraction gives the same DC gain. Its bandwidth
-in the same bench is 8.7 GHz at tt, against 11.3 GHz on the schematic.
+(13.2 dB at fast), and the extraction gives the same DC gain. The same bench
+prints the preamp bandwidth, 8.7 GHz at every corner on the extraction
+against 11.3 GHz at tt on the schematic (``signoff sim signoff/slice.toml
+gain``, with ``--schematic`` for the latter).
 
 The converter's rows that depend on the slice were run at tt alone, one
 bench at a time with ``signoff sim signoff/hubcat.toml BENCH --corner tt``,
