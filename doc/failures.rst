@@ -308,10 +308,10 @@ of a fix that a row holds are those of the sign-off run named in the README.
      - A compact latch floorplan, with the master's and the slave's
        transistors below and above one row of their loads and capacitors,
        cut the extracted regeneration time to 103 ps at slow and 93 ps at
-       fast (from 126.5 and 119.3 ps). The regen bench's operating point at
+       fast (from 126.6 and 119.3 ps). The regen bench's operating point at
        tt then failed dynamic and true gmin stepping and source stepping,
        and the transient operating point ended in NaN from the bias. The DC
        circuit is the same, and a second arrangement of the row failed in
        the same way.
      - Not mended. The latch keeps the rows of the first floorplan, whose
-       regen bench converges at every corner (120.7 ps at tt).
+       regen bench converges at every corner (120.6 ps at tt).

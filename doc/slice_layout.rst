@@ -157,8 +157,8 @@ layout/extracted.py turns it into the slice's own extraction
        to ground by 1e15 ohm, which kept the tree bench in gmin stepping
        for more than 12 minutes
 
-In the netlists that ``make extract`` writes, Magic's holds 2,153 fF and the
-simulated one keeps 1,794 fF in 919 capacitors. The difference is the
+In the netlists that ``make extract`` writes, Magic's holds 2,149 fF and the
+simulated one keeps 1,793 fF in 917 capacitors. The difference is the
 capacitance between resistor bodies and the substrate.
 
 6 Results
@@ -225,7 +225,7 @@ the schematic run of the same bench and corner.
      - tree
    * - Regeneration, outer slice, 5 mV overdrive
      - at most 150 ps
-     - 120.7 ps
+     - 120.6 ps
      - 57.6 ps
      - regen
    * - Largest code error, 64-sample sine
@@ -245,7 +245,7 @@ the schematic run of the same bench and corner.
      - convert
    * - Lane capture margin
      - at least 100 ps
-     - 202.1 ps
+     - 201.1 ps
      - 228.7 ps
      - convert
    * - Largest forward Vbc, converter transient
@@ -255,15 +255,15 @@ the schematic run of the same bench and corner.
      - convert
    * - CPU time of the converter transient
      - at most 600 s
-     - 312.7 s
+     - 327.7 s
      - 309.8 s
      - convert
 
 Both converter runs fell back to gmin stepping twice at the operating point
-(op_convert, pending). The extracted wiring slows the latch most: with the
-capacitance of the latch nets alone removed from the extraction, the
-regeneration bench gives 57.7 ps, and the slave load nodes account for most
-of it. The same bench on the extraction gives 126.5 ps at slow and 119.3 ps
+(op_convert, pending). The extracted wiring slows the latch most. With the
+capacitance of the latch nets removed from a copy of the extraction
+(``-D pex=`` naming the copy), the regeneration bench gives 57.7 ps at tt,
+and 76.1 ps with only that of the slave load nodes removed. The same bench on the extraction gives 126.6 ps at slow and 119.3 ps
 at fast (``--corner slow`` and ``--corner fast``).
 
 Two benches that probe inner nets of the slice were checked on the

@@ -91,9 +91,8 @@ def footprint(name):
 
 # ---------------------------------------------------------------- floorplan
 # Rows from bottom to top. Matched groups are written out, and the other
-# devices of a block are packed by kind where (BLOCK, KIND) stands. "D" is a
-# dummy resistor like its nearest neighbour in the row, with both ends on
-# VSS.
+# devices of a block are packed by kind where (BLOCK, KIND) stands. ("D",
+# UNIT) is a dummy resistor drawn like UNIT, with both ends on VSS.
 
 
 def units(prefix, numbers):
@@ -114,10 +113,10 @@ def checkerboard(first, second):
 
 
 def interdigitated(first, second):
-    row = ["D"]
+    row = [("D", first[0])]
     for a, b in zip(first, second):
         row += [a, b]
-    return row + ["D"]
+    return row + [("D", second[-1])]
 
 
 L2, PRE, LAT = "xl2.", "xpre.", "xlat."
@@ -191,7 +190,7 @@ def packed(names):
 
 
 def floor_rows():
-    placed = {name for row in FLOOR if isinstance(row, list) for name in row}
+    placed = {name for row in FLOOR if isinstance(row, list) for name in row if isinstance(name, str)}
     rows = []
     for row in FLOOR:
         if isinstance(row, list):
@@ -200,7 +199,7 @@ def floor_rows():
         prefix, model = row
         rows += packed([name for name, device in DEVICES.items()
                         if name.startswith(prefix) and device["model"] == model and name not in placed])
-    left = set(DEVICES) - {name for row in rows for name in row}
+    left = set(DEVICES) - {name for row in rows for name in row if isinstance(name, str)}
     if left:
         raise SystemExit(f"not placed: {sorted(left)}")
     return rows
@@ -317,7 +316,7 @@ def orient(row):
     neighbouring units of a string stays in one channel."""
     lower, upper, flips = set(), set(), []
     for name in row:
-        if name == "D" or kind(name) not in ("rsil", "rppd"):
+        if isinstance(name, tuple) or kind(name) not in ("rsil", "rppd"):
             flips.append(False)
             continue
         first, second = DEVICES[name]["nets"][:2]
@@ -326,13 +325,6 @@ def orient(row):
         lower.add(second if flip else first)
         upper.add(first if flip else second)
     return flips
-
-
-def nearest_real(row, index):
-    for offset in range(1, len(row)):
-        for other in (index + offset, index - offset):
-            if 0 <= other < len(row) and row[other] != "D":
-                return row[other]
 
 
 # ---------------------------------------------------------------- drawing
@@ -385,8 +377,8 @@ def build():
     items = []
     for row in ROWS:
         flips = orient(row)
-        items.append([("TAP", "TAP", False)] + [(name, nearest_real(row, index) if name == "D" else name, flips[index])
-                                                 for index, name in enumerate(row)])
+        items.append([("TAP", "TAP", False)] + [(name[0], name[1], flip) if isinstance(name, tuple) else (name, name, flip)
+                                                 for name, flip in zip(row, flips)])
     widths = [sum(footprint(real)[0] + GAP for _, real, _ in item) for item in items]
     rows = []
     for item, width in zip(items, widths):
