@@ -71,13 +71,18 @@ def project_copy(folder, keep):
     for path in (folder / "spice").glob("*.sp"):
         path.write_text(switch_off(path.read_text(), path.stem, keep))
 
+    # The copies simulate the schematic, because the slice's extraction is
+    # flat and holds no mm_ok switch; its latch nodes keep their hierarchy.
+    deck = folder / "benches" / "thresholds.sp"
+    deck.write_text(deck.read_text().replace(".xlat_", ".xlat."))
+
 
 def thresholds(folder, corner, samples, least=2):
     """Thresholds in mV, one row a sample, from signoff's thresholds bench."""
     subprocess.run(["make", "-s", "rtl"], cwd=folder, check=True, stdout=subprocess.DEVNULL)
     out = folder / "build" / "run"
     command = ["signoff", "sim", "signoff/hubcat.toml", "thresholds", "--corner", corner,
-               "--samples", str(samples), "--out", str(out), "-j", "1"]
+               "--samples", str(samples), "--schematic", "--out", str(out), "-j", "1"]
     subprocess.run(command, cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     return read_thresholds(out, samples, least)
 
