@@ -95,13 +95,6 @@ XFO CLKON CLKO VDD 0 sg13g2_inv_1
 * running divider. An .ic here stops the first transient step.
 .nodeset v(xclk.bp)={vdd-0.07} v(xclk.bn)={vdd-0.39} v(xclk.ap)={vdd-0.07} v(xclk.an)={vdd-0.39}
 
-* Every latch holds the decision of its data input, DP above DN, so that
-* Newton iteration starts from the decided slaves instead of their
-* balanced points.
-.nodeset v(q1p)={vdd-0.94} v(q1n)={vdd-1.32} v(q2p)={vdd-0.94} v(q2n)={vdd-1.32}
-.nodeset v(q3p)={vdd-0.94} v(q3n)={vdd-1.32} v(q4p)={vdd-0.94} v(q4n)={vdd-1.32}
-.nodeset v(q5p)={vdd-0.94} v(q5n)={vdd-1.32} v(q6p)={vdd-0.94} v(q6n)={vdd-1.32}
-.nodeset v(q7p)={vdd-0.94} v(q7n)={vdd-1.32}
 
 * Converters decided as the lane clocks, so that Newton iteration reaches
 * the divider's state rather than its balanced point

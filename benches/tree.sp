@@ -40,21 +40,21 @@ Xladder  tm3 tm2 tm1 t0 tp1 tp2 tp3 vcc 0 ladder
 Xl1      inp inn l1p l1n vbq vcc 0 tree_l1
 
 * ---------------------------------------------------------------- L1 spine
-* 120 um of 2 um Metal3 a slice, the drawn slice pitch
-Xrp0  l1p  l1p0 Rparasitic r=5.3
-Xrn0  l1n  l1n0 Rparasitic r=5.3
-Xrp1  l1p0 l1p1 Rparasitic r=5.3
-Xrn1  l1n0 l1n1 Rparasitic r=5.3
-Xrp2  l1p1 l1p2 Rparasitic r=5.3
-Xrn2  l1n1 l1n2 Rparasitic r=5.3
-Xrp3  l1p2 l1p3 Rparasitic r=5.3
-Xrn3  l1n2 l1n3 Rparasitic r=5.3
-Xrp4  l1p3 l1p4 Rparasitic r=5.3
-Xrn4  l1n3 l1n4 Rparasitic r=5.3
-Xrp5  l1p4 l1p5 Rparasitic r=5.3
-Xrn5  l1n4 l1n5 Rparasitic r=5.3
-Xrp6  l1p5 l1p6 Rparasitic r=5.3
-Xrn6  l1n5 l1n6 Rparasitic r=5.3
+* 25 um of 2 um Metal3 a slice
+Xrp0  l1p  l1p0 Rparasitic r=0.5
+Xrn0  l1n  l1n0 Rparasitic r=0.5
+Xrp1  l1p0 l1p1 Rparasitic r=0.5
+Xrn1  l1n0 l1n1 Rparasitic r=0.5
+Xrp2  l1p1 l1p2 Rparasitic r=0.5
+Xrn2  l1n1 l1n2 Rparasitic r=0.5
+Xrp3  l1p2 l1p3 Rparasitic r=0.5
+Xrn3  l1n2 l1n3 Rparasitic r=0.5
+Xrp4  l1p3 l1p4 Rparasitic r=0.5
+Xrn4  l1n3 l1n4 Rparasitic r=0.5
+Xrp5  l1p4 l1p5 Rparasitic r=0.5
+Xrn5  l1n4 l1n5 Rparasitic r=0.5
+Xrp6  l1p5 l1p6 Rparasitic r=0.5
+Xrn6  l1n5 l1n6 Rparasitic r=0.5
 Xcp   l1p  0 cparasitic c=30f
 Xcn   l1n  0 cparasitic c=30f
 Xcp0  l1p0 0 cparasitic c=20f

@@ -303,8 +303,10 @@ of a fix that a row holds are those of the sign-off run named in the README.
        fast, 3.465 V and 85 C in the third of its three clock swings. The
        seven load latches started from their balanced points, and the
        divider nodesets were those of the first cut.
-     - Nodesets hold every load latch at the decision of its data input and
-       the divider at the split it keeps in the run (0.32 V).
+     - The divider nodesets take the split it keeps in the run (0.32 V).
+       Nodesets that also held the seven load latches at their decision made
+       the run at tt and 3.465 V fall through every stepping method, so the
+       latches start from Newton iteration alone.
    * - power and stress benches
      - The 5 ns transients passed their time-outs in the sign-off run (power
        at tt after 30 minutes, stress at ff, 3.465 V and 85 C after 15),
@@ -352,3 +354,14 @@ of a fix that a row holds are those of the sign-off run named in the README.
        the same way.
      - Not mended. The latch keeps the rows of the first floorplan, whose
        regen bench converges at every corner (120.6 ps at tt).
+   * - top level
+     - The level-1 and clock spine resistances of spice/hubcat.sp assume
+       25 um a slice, while the drawn slice is 120.1 um wide. At the drawn
+       pitch (5.3 ohm a level-1 segment, 2.6 ohm a clock segment) the
+       converter's operating point at tt on the extracted slices fell
+       through gmin and source stepping, and the transient operating point
+       stopped at the bias reference. The same deck with the 25 um values
+       converges by true gmin stepping.
+     - Not mended. The 25 um values stay, and the spine estimate stands in
+       signoff/pending until the operating points converge without
+       stepping.

@@ -30,22 +30,21 @@ xcpadn   INN VSS cparasitic c=40f
 * level-1 follower
 xl1 INP INN L1P L1N VBQ VCC VSS tree_l1
 
-* L1 spine, 2 um wide Metal3 past the seven slices at the drawn slice's
-* 120 um pitch (60 squares of 0.088 ohm, 20 fF each)
-xrl1p0 L1P  L1P0 Rparasitic r=5.3
-xrl1n0 L1N  L1N0 Rparasitic r=5.3
-xrl1p1 L1P0 L1P1 Rparasitic r=5.3
-xrl1n1 L1N0 L1N1 Rparasitic r=5.3
-xrl1p2 L1P1 L1P2 Rparasitic r=5.3
-xrl1n2 L1N1 L1N2 Rparasitic r=5.3
-xrl1p3 L1P2 L1P3 Rparasitic r=5.3
-xrl1n3 L1N2 L1N3 Rparasitic r=5.3
-xrl1p4 L1P3 L1P4 Rparasitic r=5.3
-xrl1n4 L1N3 L1N4 Rparasitic r=5.3
-xrl1p5 L1P4 L1P5 Rparasitic r=5.3
-xrl1n5 L1N4 L1N5 Rparasitic r=5.3
-xrl1p6 L1P5 L1P6 Rparasitic r=5.3
-xrl1n6 L1N5 L1N6 Rparasitic r=5.3
+* L1 spine, 2 um wide Metal3 past the seven slices, 25 um a slice
+xrl1p0 L1P  L1P0 Rparasitic r=0.5
+xrl1n0 L1N  L1N0 Rparasitic r=0.5
+xrl1p1 L1P0 L1P1 Rparasitic r=0.5
+xrl1n1 L1N0 L1N1 Rparasitic r=0.5
+xrl1p2 L1P1 L1P2 Rparasitic r=0.5
+xrl1n2 L1N1 L1N2 Rparasitic r=0.5
+xrl1p3 L1P2 L1P3 Rparasitic r=0.5
+xrl1n3 L1N2 L1N3 Rparasitic r=0.5
+xrl1p4 L1P3 L1P4 Rparasitic r=0.5
+xrl1n4 L1N3 L1N4 Rparasitic r=0.5
+xrl1p5 L1P4 L1P5 Rparasitic r=0.5
+xrl1n5 L1N4 L1N5 Rparasitic r=0.5
+xrl1p6 L1P5 L1P6 Rparasitic r=0.5
+xrl1n6 L1N5 L1N6 Rparasitic r=0.5
 xcl1p  L1P  VSS cparasitic c=30f
 xcl1n  L1N  VSS cparasitic c=30f
 xcl1p0 L1P0 VSS cparasitic c=20f
@@ -69,22 +68,21 @@ xladder TM3 TM2 TM1 T0 TP1 TP2 TP3 VCC VSS ladder
 * clock buffer and divider
 xclk CLKP CLKN CK0P CK0N LCKP LCKN VBS VCC VSS clkbuf
 
-* clock spine, balanced from its middle (slice 3) outwards, 4 um wide Metal3
-* at the 120 um slice pitch
+* clock spine, balanced from its middle (slice 3) outwards
 xrckp3 CK0P CKP3 Rparasitic r=2
 xrckn3 CK0N CKN3 Rparasitic r=2
-xrckp2 CKP3 CKP2 Rparasitic r=2.6
-xrckn2 CKN3 CKN2 Rparasitic r=2.6
-xrckp1 CKP2 CKP1 Rparasitic r=2.6
-xrckn1 CKN2 CKN1 Rparasitic r=2.6
-xrckp0 CKP1 CKP0 Rparasitic r=2.6
-xrckn0 CKN1 CKN0 Rparasitic r=2.6
-xrckp4 CKP3 CKP4 Rparasitic r=2.6
-xrckn4 CKN3 CKN4 Rparasitic r=2.6
-xrckp5 CKP4 CKP5 Rparasitic r=2.6
-xrckn5 CKN4 CKN5 Rparasitic r=2.6
-xrckp6 CKP5 CKP6 Rparasitic r=2.6
-xrckn6 CKN5 CKN6 Rparasitic r=2.6
+xrckp2 CKP3 CKP2 Rparasitic r=1
+xrckn2 CKN3 CKN2 Rparasitic r=1
+xrckp1 CKP2 CKP1 Rparasitic r=1
+xrckn1 CKN2 CKN1 Rparasitic r=1
+xrckp0 CKP1 CKP0 Rparasitic r=1
+xrckn0 CKN1 CKN0 Rparasitic r=1
+xrckp4 CKP3 CKP4 Rparasitic r=1
+xrckn4 CKN3 CKN4 Rparasitic r=1
+xrckp5 CKP4 CKP5 Rparasitic r=1
+xrckn5 CKN4 CKN5 Rparasitic r=1
+xrckp6 CKP5 CKP6 Rparasitic r=1
+xrckn6 CKN5 CKN6 Rparasitic r=1
 xcckp0 CKP0 VSS cparasitic c=20f
 xcckn0 CKN0 VSS cparasitic c=20f
 xcckp1 CKP1 VSS cparasitic c=20f

@@ -116,7 +116,8 @@ signoff's `--at` sets only the supply, the temperature and deck parameters.
 
 The project needs ngspice 45 with XSPICE and its ivlng code model (d_cosim with
 Icarus), Icarus Verilog, Yosys with read_slang, OpenSTA, Python 3 with NumPy,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of
+the KLayout Python module (`$PYTHON_EXE`), Magic and Netgen for the slice's
+extraction and LVS, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of
 this machine. signoff runs every bench at the tt, slow and fast corners and
 holds each figure to its row. Its last line is the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -132,5 +133,5 @@ signoff/pending, with its reason.
 | benches/ | ngspice decks, the measurement module measure.py, the power script, the mismatch table and the run recorder |
 | signoff/ | The locked limits (unchanged copy), hubcat.toml, slice.toml and the pending list |
 | tests/ | Unit tests of the measurements, the encoder's Icarus test, cases |
-| doc/ | Design review table and design failures |
+| doc/ | Design review table, design failures, the slice layout page and its plot |
 | runs/ | Dated records of runs and of the attempts on a missed row |
