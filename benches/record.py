@@ -115,7 +115,8 @@ def main(argv):
                             capture_output=True, text=True).stdout.strip() or "unknown"
     today = datetime.date.today().isoformat()
     lines = [f"# {name} run of {today}", "",
-             f"Made by `make {name}` on commit {commit}, from the schematic, by benches/record.py.", ""]
+             f"Made by `make {name}` on commit {commit} by benches/record.py. The slice instances are "
+             "its extraction (make extract) and every other block is its schematic.", ""]
     try:
         if (out / "spec" / "table.md").is_file():
             _single(out, lines)

@@ -21,63 +21,67 @@ IREF -> BIAS (reference, beta helpers) -> VBQ, VBS            D_EVEN, D_ODD, LAN
 
 ## 1 Results
 
-The table below is signoff's spec/table.md of the run named under it. Every
-figure comes from the schematic, at the corners of the locked limits file,
-because the slice was drawn after that run. The slice's figures on its
-extraction are in doc/slice_layout.rst. A row that is not met, or not measured, stands in
-signoff/pending with its reason.
+The table below is signoff's spec/table.md of the run named under it, at the
+corners of the locked limits file. Every slice instance in the converter,
+tree, regen, thresholds, power and stress benches simulates the extraction of
+the drawn slice (C only, from layout/slice.py), and every other block its
+schematic, as do the preamp and e2c benches. A row that is not met, or not
+measured, stands in signoff/pending with its reason. The slice's own rows
+(DRC, LVS, gain and area) are in doc/slice_layout.rst. signoff writes "on the
+schematic" in the status column because the other blocks of each bench are
+simulated from their netlists; its notes list them, and the slice is not
+among them.
 
-Run: `bash .ci/run` in a clean clone of commit 6860201 with an empty HOME
-(`signoff run signoff/hubcat.toml -j 8`), 1808 s wall time and 144.2 CPU
-minutes on 8 cores, verdict SIGNOFF OPEN.
+Run: `bash .ci/run` in a clean clone of commit 6912faf with an empty HOME
+(`signoff run signoff/slice.toml` then `signoff run signoff/hubcat.toml`, on 8
+cores), 1023 s wall time and 130.5 CPU minutes, verdict SIGNOFF OPEN (slice: SIGNOFF PASS).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | largest code error against an ideal quantizer, 64-sample sine, typical | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | largest code error against an ideal quantizer, 64-sample sine | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| tree -3 dB bandwidth to the drawn slice's preamp input, six preamps as loads | at least 8 | 29.264 | GHz | fast | 29.264 | 32.746 | met on the schematic |
-| ENOB at 2 GS/s, 968.75 MHz at -1 dBFS, 64 coherent samples | at least 2.5 | 2.832 | bit | fast | 2.832 | 2.936 | met on the schematic |
+| tree -3 dB bandwidth to the drawn slice's preamp input, six preamps as loads | at least 8 | 17.13 | GHz | fast | 17.13 | 22.65 | met on the schematic |
+| ENOB at 2 GS/s, 968.75 MHz at -1 dBFS, 64 coherent samples | at least 2.5 | 2.603 | bit | fast | 2.603 | 2.739 | met on the schematic |
 | worst comparator threshold error after common gain and offset are removed | at most 0.25 |  | LSB |  |  |  | not measured |
-| tree HD3 at 1 GHz and full scale | at most -38 | -70.35 | dBc | slow | -76.73 | -70.35 | met on the schematic |
-| clock edge to 90% of full latch swing, 5 mV overdrive at the preamp input, drawn slice | at most 150 | 26.6 | ps | fast | 25.9 | 26.6 | met on the schematic |
-| total power, analog and logic | at most 350 | 290.53 | mW | tt | 290.53 | 290.53 | met on the schematic |
+| tree HD3 at 1 GHz and full scale | at most -38 | -66.31 | dBc | slow | -70.12 | -66.31 | met on the schematic |
+| clock edge to 90% of full latch swing, 5 mV overdrive at the preamp input, drawn slice | at most 150 | 126.6 | ps | slow | 119.3 | 126.6 | met on the schematic |
+| total power, analog and logic | at most 350 | 285.23 | mW | tt | 285.23 | 285.23 | met on the schematic |
 | largest npn13G2 collector-emitter voltage at VCC 3.465 V, both ends of temperature | at most 1.5 |  | V |  |  |  | not measured |
-| phase margin of the Cherry Hooper feedback loop | at least 45 | 118 | deg | slow | 118 | 160.1 | met on the schematic |
+| phase margin of the Cherry Hooper feedback loop | at least 45 | 122.4 | deg | slow | 122.4 | 180 | met on the schematic |
 | model ENOB against transistor ENOB at 968.75 MHz | at most 0.2 |  | bit |  |  |  | not measured |
 | self-checking encoder bench around the model | at most 0 |  | count |  |  |  | not measured |
 | encoder outputs unknown after reset, Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | routing and DRC violations of the encoder's stock OpenROAD flow | at most 0 |  | count |  |  |  | not measured |
 | worst setup slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| enob_stretch | at least 2.8 | 2.832 | bit | fast | 2.832 | 2.936 | met on the schematic (stretch) |
-| tree_bw_stretch | at least 15 | 29.264 | GHz | fast | 29.264 | 32.746 | met on the schematic (stretch) |
+| enob_stretch | at least 2.8 | 2.603 | bit | fast | 2.603 | 2.739 | missed on the schematic (stretch) |
+| tree_bw_stretch | at least 15 | 17.13 | GHz | fast | 17.13 | 22.65 | met on the schematic (stretch) |
 | codes read from the lanes for the 64-sample record | at least 64 | 64 | count | tt | 64 | 64 | met on the schematic |
-| CPU time of the converter transient on one thread | at most 600 | 472.2 | s | fast | 397.3 | 472.2 | met on the schematic |
-| least time between a lane clock edge and a raw bit transition, on transistors | at least 100 | 215.2 | ps | slow | 215.2 | 235 | met on the schematic |
-| largest forward Vbc of a switching or signal npn13G2 over the converter transient | at most 0.4 | 0.5134 | V | slow | 0.47 | 0.5134 | missed on the schematic |
+| CPU time of the converter transient on one thread | at most 600 | 448.2 | s | slow | 317.3 | 448.2 | met on the schematic |
+| least time between a lane clock edge and a raw bit transition, on transistors | at least 100 | 179 | ps | fast | 179 | 210.5 | met on the schematic |
+| largest forward Vbc of a switching or signal npn13G2 over the converter transient | at most 0.4 | 0.3885 | V | slow | 0.348 | 0.3885 | met on the schematic |
 | largest forward Vbc of a switching or signal npn13G2, full scale and 0.6 V p-p clock at VCC 3.465 V | at most 0.4 |  | V |  |  |  | not measured |
-| least Vce of a current sink, hot at low supply with the input common mode at its low edge | at least 0.3 | 0.3354 | V | slow cmpin=0.125 temp=85 | 0.3354 | 0.3354 | met on the schematic |
-| gmin or source stepping in the converter's operating point | at most 0 | 2 | count | tt | 1 | 2 | missed on the schematic |
-| least output split of a slave latch or the divider at the operating point | at least 100 | 420 | mV | tt | 420 | 420 | met on the schematic |
+| least Vce of a current sink, hot at low supply with the input common mode at its low edge | at least 0.3 | 0.3761 | V | slow cmpin=0.125 temp=85 | 0.3761 | 0.3761 | met on the schematic |
+| least Vce of a current sink, cold at low supply with the input common mode at its low edge | at least 0.25 | 0.2298 | V | slow cmpin=0.125 | 0.2298 | 0.2298 | missed on the schematic |
+| gmin or source stepping in the converter's operating point | at most 0 | 2 | count | tt | 2 | 2 | missed on the schematic |
+| least output split of a slave latch or the divider at the operating point | at least 100 | 320 | mV | tt | 320 | 320 | met on the schematic |
 | gmin or source stepping in the operating point of a threshold sample | at most 0 |  | count |  |  |  | not measured |
 | fitted threshold step at the pins, positive and near one LSB | at least 40, at most 60 |  | mV |  |  |  | not measured |
-| signal-pair sink current over nominal, input common mode and signal at their low edge | at least 0.9, at most 1.1 | 0.99945 | ratio | slow | 0.99945 | 0.99945 | met on the schematic |
-| ECL-to-CMOS high level over VDD | at least 0.9 | 0.92862 | ratio | slow | 0.92862 | 0.953 | met on the schematic |
-| ECL-to-CMOS low level over VDD | at most 0.1 | 0.082468 | ratio | fast | 0.053957 | 0.082468 | met on the schematic |
-| ECL-to-CMOS delay, worst of rise and fall | at most 100 | 128.35 | ps | fast | 104.08 | 128.35 | missed on the schematic |
+| signal-pair sink current over nominal, input common mode and signal at their low edge | at least 0.9, at most 1.1 | 1.0057 | ratio | slow | 1.0057 | 1.0057 | met on the schematic |
+| ECL-to-CMOS high level over VDD | at least 0.9 | 0.93001 | ratio | slow | 0.93001 | 0.95351 | met on the schematic |
+| ECL-to-CMOS low level over VDD | at most 0.1 | 0.08219 | ratio | fast | 0.053648 | 0.08219 | met on the schematic |
+| ECL-to-CMOS delay, worst of rise and fall | at most 100 | 130.66 | ps | fast | 104.97 | 130.66 | missed on the schematic |
 | largest terminal voltage of an lv MOS in ECL to CMOS at VCC 3.465 V, VDD at its top plus 5% | at most 1.39 | 1.32 | V | fast vdd=3.465 | 1.08 | 1.32 | met on the schematic |
-| phase margin of the beta-helper bias loop, full VB load, IREF source of 0 and 1 pF | at least 45 | 81.191 | deg | fast | 81.191 | 84.069 | met on the schematic |
+| phase margin of the beta-helper bias loop, full VB load, IREF source of 0 and 1 pF | at least 45 | 81.574 | deg | fast | 81.574 | 84.295 | met on the schematic |
 
 Rows shown as not measured ran at some corners or samples only. The threshold
-sweep gave values for 82 of its 90 mismatch samples, with a worst error of
-0.20 LSB at tt, 0.17 LSB at slow and 0.23 LSB at fast. The other eight, and the
-nominal sweeps at tt and fast, lost their operating point in ngspice's
-transient fallback (slow gave a fitted step of 47.3 mV). The stress bench gave
-1.47 V at slow and -40 C, 1.44 V at fast and 85 C, 1.39 V at slow and 85 C and
-1.36 V at tt and 85 C. Its run at ff and -40 C did not reach an operating point,
-and its tt run at -40 C ran past the 15-minute time-out. The converter took
-397, 456 and 472 s of CPU time at tt, slow and fast. The same run printed these
-figures in build/signoff/hubcat/spec.
+sweep gave values for 81 of its 90 mismatch samples, with a worst error of
+0.203 LSB at tt, 0.165 LSB at slow and 0.235 LSB at fast. The others, and the
+nominal sweep at tt, lost their operating point in ngspice's transient
+fallback (fitted step 47.3 mV at slow and 52.9 mV at fast). The stress run at
+ff, 3.465 V and 85 C did not reach an operating point, and the other five gave
+at most 1.439 V. The same run printed these figures in
+build/signoff/hubcat/spec.
 
 ## 2 Commands
 
