@@ -156,7 +156,10 @@ signoff/pending.
        side with an rppd and rsil emitter resistor, eight pair instances a
        side and eight degeneration units. The three attempts are kept in
        runs/2026-12-22-threshold-attempts.md (third attempt 0.142 LSB worst
-       at tt and 0.188 LSB at fast over 30 samples, schematic).
+       at tt and 0.188 LSB at fast over 30 samples, schematic). On the
+       extracted slices the sign-off run gave 0.203, 0.165 and 0.235 LSB at
+       tt, slow and fast over the 81 samples that reached an operating
+       point.
      - threshold_error row, 30 samples at each corner; make mismatch prints
        the contribution of each device group (benches/mismatch.py, record
        runs/2026-12-22-mismatch.md: tail sinks 1.1 to 4.4 mV, each pair 0.9
