@@ -9,9 +9,11 @@ HUBCAT design failures
 1 Failures and fixes
 ====================
 
-Each failure below was seen in a schematic simulation while designing, with
-signoff sim signoff/hubcat.toml on the bench of the block named at the corner
-that showed it, and the fix was checked by rerunning that bench. The figures
+Each failure below was seen while designing, with signoff sim
+signoff/hubcat.toml on the bench of the block named at the corner that showed
+it, and the fix was checked by rerunning that bench. The runs simulate the
+schematic, except the slice layout, slice extraction and top-level entries,
+whose slices are the extraction (make extract). The figures
 of a fix that a row holds are those of the sign-off run named in the README.
 
 .. list-table::
@@ -314,7 +316,10 @@ of a fix that a row holds are those of the sign-off run named in the README.
        sets. The stress run alone took more than 12 minutes there.
      - KLU and xtrtol = 7, as in the converter bench. Power takes 1 CPU
        minute at tt, and the stress run at ff and 85 C 1.3 minutes for
-       both of its common-mode edges.
+       both of its common-mode edges. On the extracted slices that stress
+       run reaches no operating point (every stepping method and the
+       transient fallback fail at the bias reference, which is forward
+       active), and vce_stress stands in signoff/pending.
    * - slice layout
      - The first floorplan, with each block's devices packed in rows of
        their kind, put 60 fF of wiring on the summing node xpre.suma and
@@ -364,4 +369,5 @@ of a fix that a row holds are those of the sign-off run named in the README.
        converges by true gmin stepping.
      - Not mended. The 25 um values stay, and the spine estimate stands in
        signoff/pending until the operating points converge without
-       stepping.
+       stepping. Seen in the sign-off run of commit f1f8ebe, and the same
+       convert and power runs converged with the 25 um values.

@@ -201,8 +201,10 @@ gain``, with ``--schematic`` for the latter).
 
 The converter's rows that depend on the slice were run at tt alone, one
 bench at a time with ``signoff sim signoff/hubcat.toml BENCH --corner tt``,
-with every slice instance on the extraction. The table compares them with
-the schematic run of the same bench and corner.
+with every slice instance on the extraction (commit 9eadad8, before the
+power and stress benches moved to KLU). The table compares them with the
+schematic run of the same bench and corner. The README's results table gives
+the same rows at every corner from the sign-off run on the extraction.
 
 .. list-table::
    :header-rows: 1
