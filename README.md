@@ -136,6 +136,6 @@ signoff/pending, with its reason.
 | layout/ | The slice's layout script, its plot and the extraction post-processing |
 | benches/ | ngspice decks, the measurement module measure.py, the power script, the mismatch table and the run recorder |
 | signoff/ | The locked limits (unchanged copy), hubcat.toml, slice.toml and the pending list |
-| tests/ | Unit tests of the measurements, the encoder's Icarus test, cases |
+| tests/ | Unit tests of the measurements, the run record and the slice extraction, the encoder's Icarus test, cases and the planted layout fault |
 | doc/ | Design review table, design failures, the slice layout page and its plot |
 | runs/ | Dated records of runs and of the attempts on a missed row |
