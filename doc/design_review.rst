@@ -197,7 +197,10 @@ signoff/pending.
        benches hold the divider and slave outputs by .ic during the
        operating point, and the threshold sweep holds them by 100 kohm pulls.
      - op_convert and op_thresholds rows (stepping count in the logs),
-       start_split row (least slave or divider split at the start)
+       start_split row (least slave or divider split at the start). Both
+       stepping rows are still missed after three recorded attempts
+       (operating-point record of 2026-12-22 under runs/) and stand in
+       signoff/pending.
    * - R23
      - medium
      - regen measures the centre slice's master nodes, not the latch output

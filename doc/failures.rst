@@ -245,7 +245,13 @@ of a fix that a row holds are those of the sign-off run named in the README.
      - Not mended. The transient benches hold the latches decided by .ic,
        the threshold sweep holds them by weak pulls and runs with KLU (30 to
        110 s a sample), and op_convert and op_thresholds stand in
-       signoff/pending.
+       signoff/pending. Three further attempts are recorded in the
+       operating-point record of 2026-12-22 under runs/ (schematic, tt):
+       holding every node of a one-slice deck by .ic still steps gmin, ideal
+       resistors in place of the kit's still step gmin, and the
+       anti-parallel summing clamp alone stops the direct iteration of a
+       lone preamp (20 to 50 ohm in series with each diode cure that deck,
+       not the overdriven slice).
    * - stress bench
      - At ff, bcs, 3.465 V and -40 C the operating point of the whole
        converter fails dynamic and true gmin stepping and source stepping,
