@@ -251,7 +251,12 @@ of a fix that a row holds are those of the sign-off run named in the README.
        resistors in place of the kit's still step gmin, and the
        anti-parallel summing clamp alone stops the direct iteration of a
        lone preamp (20 to 50 ohm in series with each diode cure that deck,
-       not the overdriven slice).
+       not the overdriven slice). The same record shows the cause: one
+       npn13G2 with its Vbe under about 0.25 V reaches no direct operating
+       point even alone between ideal sources, and the clamp's reversed
+       diode and the hold pairs of tracking latches sit there. Keep-alive
+       tail currents and a clamp with forward-biased junctions would remove
+       them, at the cost of a new slice layout.
    * - stress bench
      - At ff, bcs, 3.465 V and -40 C the operating point of the whole
        converter fails dynamic and true gmin stepping and source stepping,

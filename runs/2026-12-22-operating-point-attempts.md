@@ -1,6 +1,6 @@
 # Operating-point attempts
 
-The plan asks that Newton iteration reach every bench's operating point directly, with no gmin or source stepping in any log, at every corner and sample. In the sign-off runs every operating point of the front end falls back to dynamic gmin stepping once or twice, and some threshold samples and the stress run at ff, 3.465 V and 85 C fall through every stepping method (rows op_convert, op_thresholds, threshold_error, threshold_lsb, vce_stress and vbc_clock in signoff/pending). This record gives three attempts on that fault. Every figure below comes from the schematic at tt, 3.3 V and 27 C in plain ngspice with signoff's start-up file and header (`.option reltol=1e-4 method=gear vntol=1e-5 abstol=1e-11`), on commit 7571f0f. The decks were cut from the convert testbench as written by `signoff sim signoff/hubcat.toml convert --corner tt --schematic`, in a scratch folder that is not committed. "gmin" counts the log lines that start or end a stepping method: 2 is one stepping run that completed, 4 is a dynamic run that failed and a true gmin run that completed.
+The plan asks that Newton iteration reach every bench's operating point directly, with no gmin or source stepping in any log, at every corner and sample. In the sign-off runs every operating point of the front end falls back to dynamic gmin stepping once or twice, and some threshold samples and the stress run at ff, 3.465 V and 85 C fall through every stepping method (rows op_convert, op_thresholds, threshold_error, threshold_lsb, vce_stress and vbc_clock in signoff/pending). This record gives three attempts on that fault and the cause that the fourth section isolates. Every figure below comes from the schematic at tt, 3.3 V and 27 C in plain ngspice with signoff's start-up file and header (`.option reltol=1e-4 method=gear vntol=1e-5 abstol=1e-11`), on commit 7571f0f. The decks were cut from the convert testbench as written by `signoff sim signoff/hubcat.toml convert --corner tt --schematic`, in a scratch folder that is not committed. "gmin" counts the log lines that start or end a stepping method: 2 is one stepping run that completed, 4 is a dynamic run that failed and a true gmin run that completed.
 
 Three decks were used:
 
@@ -41,6 +41,23 @@ Preamp-op converged directly (gmin 0) with the anti-parallel summing clamp (XDKA
 
 The series clamp resistors change the overload behaviour that R17 rests on and the drawn slice, so they were not taken into the design.
 
+## 4 A lone transistor
+
+Since holding every node did not help, each of the 216 npn13G2 of slice-op was placed alone between three ideal voltage sources at its terminal voltages from the converged slice-op solution (tt header, `op` only). The 216 together stepped gmin (2). Each alone converged directly, except the summing clamp diode xs0.xpre.xdka (collector and base at 2.104 V, emitter at 2.515 V, so 0.41 V of reverse bias). A sweep of one npn13G2 between ideal sources (base at 2.0 V, collector at 2.5 V) then gave the table below, where 2 means that the direct iteration failed and gmin stepping completed, and 0 a direct operating point.
+
+| Nx | Vbe -0.4 V | 0 V | 0.1 V | 0.2 V | 0.25 V | 0.3 V | 0.4 V |
+|---|---|---|---|---|---|---|---|
+| 1 | 2 | 2 | 2 | 2 | 0 | 0 | 0 |
+| 2 | 2 | 0 | 2 | 0 | 0 | 0 | 0 |
+| 3 | 0 | 2 | 0 | 0 | 0 | 0 | 0 |
+| 4, 6, 8, 10 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 1, hbt wcs | 2 | 2 | 2 | 0 | 0 | 0 | 0 |
+| 1, hbt bcs | 2 | 2 | 2 | 2 | 0 | 2 | 0 |
+
+The collector voltage does not matter (Vbc from -1.5 to +0.2 V gave the same row at Nx = 1), nor do the default tolerances, itl1 = 1000, a larger abstol or gmin, or selft. In a copy of the kit's npn13G2 subcircuit (outside the project) the lone device at Vbe = 0 converged directly once any one of rci, vo, hrcf, ver, ibei or avc2 was removed from the model card, and not when any other single parameter was removed; rci, vo and hrcf make up the model's quasi-saturation (epi collector) part.
+
+So an npn13G2 biased off, or reverse biased, at the operating point stops ngspice's direct iteration in this kit, whatever surrounds it. Every ECL stage has such devices: the anti-parallel summing clamp always holds one diode in reverse, and the hold pair of a tracking master latch (no tail current) sat at 0.245 V of Vbe in slice-op with the 50 ohm clamp resistors (xs0.xlat.xqm4, and xqs2 in the slave). A direct operating point therefore needs every npn13G2 at 0.3 V of Vbe or more at the operating point at every corner: a small keep-alive current in every switched tail and a summing clamp whose junctions stay forward biased. That is a change to the preamp and the latch, and so to the drawn slice, and it was not made here.
+
 ## Outcome
 
-op_convert and op_thresholds stay in signoff/pending after these three attempts, and with them the rows whose runs lose their operating point (threshold_error at 9 of 90 samples, threshold_lsb at tt, vce_stress and vbc_clock at ff, 3.465 V and 85 C). What was found: the clamp pair stops the direct iteration of a lone preamp, an overdriven slice stops it once preamp and latch are joined, and holding every node of the netlist does not help, so the cause lies in the iteration on the devices' inner nodes from the state in which ngspice starts the junctions. The next step is a clamp that does not join two junctions across the summing nodes, drawn into the slice, with every bench rerun.
+op_convert and op_thresholds stay in signoff/pending after these three attempts, and with them the rows whose runs lose their operating point (threshold_error at 9 of 90 samples, threshold_lsb at tt, vce_stress and vbc_clock at ff, 3.465 V and 85 C). The cause is the kit's transistor model in ngspice: one npn13G2 biased off reaches no direct operating point even alone (section 4), and every operating point of the front end holds such devices. The next step is keep-alive currents in the switched tails and a summing clamp that keeps its junctions forward biased, drawn into the slice, with every bench rerun.
