@@ -58,6 +58,8 @@ The collector voltage does not matter (Vbc from -1.5 to +0.2 V gave the same row
 
 So an npn13G2 biased off, or reverse biased, at the operating point stops ngspice's direct iteration in this kit, whatever surrounds it. Every ECL stage has such devices: the anti-parallel summing clamp always holds one diode in reverse, and the hold pair of a tracking master latch (no tail current) sat at 0.245 V of Vbe in slice-op with the 50 ohm clamp resistors (xs0.xlat.xqm4, and xqs2 in the slave). A direct operating point therefore needs every npn13G2 at 0.3 V of Vbe or more at the operating point at every corner: a small keep-alive current in every switched tail and a summing clamp whose junctions stay forward biased. That is a change to the preamp and the latch, and so to the drawn slice, and it was not made here.
 
+Two probes in slice-op support this. With the summing clamp removed and 5 uA drawn by ideal current sources from each of the latch's four tail nodes, no npn13G2 sat under 0.3 V of Vbe at the converged operating point, and every one of them converged directly when placed alone at its terminal voltages; the deck itself still stepped gmin (4), but with `.nodeset` lines for every node from that solution it converged directly (gmin 0, 0.56 s). With the clamp removed alone and the same nodesets it also converged directly (0.48 s), while the committed slice with the same nodesets did not (gmin 4, 24.6 s). A clamp whose junctions stay forward biased and nodesets from a converged solution, generated and committed with their generator, are therefore the likely way to a direct operating point.
+
 ## Outcome
 
 op_convert and op_thresholds stay in signoff/pending after these three attempts, and with them the rows whose runs lose their operating point (threshold_error at 9 of 90 samples, threshold_lsb at tt, vce_stress and vbc_clock at ff, 3.465 V and 85 C). The cause is the kit's transistor model in ngspice: one npn13G2 biased off reaches no direct operating point even alone (section 4), and every operating point of the front end holds such devices. The next step is keep-alive currents in the switched tails and a summing clamp that keeps its junctions forward biased, drawn into the slice, with every bench rerun.
