@@ -91,6 +91,7 @@ let gain  = db(vd)
 let lf    = gain[0]
 let drop  = gain - lf
 let f3db  = -1
+wrdata tree_ac.txt gain
 meas ac f3db when drop = -3 fall = 1
 set gain_db = $&lf
 if f3db > 0
