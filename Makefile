@@ -119,3 +119,28 @@ signoff: rtl extract
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- datasheet
+# make plots reruns the tree at every corner and the converter at tt, records
+# both under runs/ and draws the PNGs of doc/. make datasheet reruns nothing;
+# it reads DATASHEET_TABLE (signoff's spec/table.md, or a record under runs/),
+# the latest records and the committed PNGs.
+
+PLOTS           := build/plots
+DATASHEET_TABLE ?= build/signoff/hubcat/spec/table.md
+
+.PHONY: plots datasheet
+
+plots: rtl extract
+	rm -rf $(PLOTS)
+	mkdir -p $(PLOTS)
+	-$(SIGNOFF) sim $(CONFIG) tree --corner tt,slow,fast --out $(PLOTS)/tree -j 2 > $(PLOTS)/tree.log 2>&1
+	-$(SIGNOFF) sim $(CONFIG) convert --corner tt --out $(PLOTS)/convert -j 1 > $(PLOTS)/convert.log 2>&1
+	$(PYTHON) benches/record.py $(PLOTS) plots
+	$(PYTHON) benches/plots.py tree $(PLOTS)/tree/spec/tree/tt $(PLOTS)/tree/spec/tree/slow \
+		$(PLOTS)/tree/spec/tree/fast doc/tree_ac.png
+	$(PYTHON) benches/plots.py codes $(PLOTS)/convert/spec/convert/tt doc/convert_codes.png
+	$(PYTHON) benches/plots.py thresholds $$(ls runs/*-mismatch.md | tail -n 1) doc/threshold_errors.png
+
+datasheet:
+	$(PYTHON) benches/datasheet.py $(DATASHEET_TABLE) doc/datasheet.rst
