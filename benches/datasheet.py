@@ -68,7 +68,7 @@ def record_section(text, number):
 def record_origin(text):
     """Title and commit of a run record, as 'corners run of 2026-12-22, commit 6912faf'."""
     title = re.match(r"# (.+?)\s*$", text, re.M)
-    commit = re.search(r"on commit (\w+)", text)
+    commit = re.search(r"on commit ([\w-]+)", text)
     if not title or not commit:
         raise DatasheetError("the record names no title or commit")
     return f"{title[1]}, commit {commit[1]}"
@@ -232,7 +232,7 @@ def table_origin(path):
     if text.startswith("# "):
         return parse_table(record_section(text, 1)), f"the {record_origin(text)}"
     relative = path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path.name
-    return parse_table(text), f"the signoff run whose table is {relative}, commit {commit()}"
+    return parse_table(text), f"the signoff run whose table is {relative} (read at commit {commit()})"
 
 
 def write(table_path, target):
@@ -350,7 +350,7 @@ def results_section(entries, run, plots_run, mismatch_run):
         if entry["status"] != "met":
             unmet.append([entry["name"], entry["status"], entry["reason"]])
     lines = heading("4 Results") + paragraph(
-        f"Every figure below comes from the {run}, at its worst corner over tt, slow and fast (the Where",
+        f"Every figure below comes from {run}, at its worst corner over tt, slow and fast (the Where",
         "column). The source column says what the bench simulates. In the benches marked extracted slice,",
         "every slice instance is the C-only extraction of the drawn slice and every other block its",
         "schematic. Those marked schematic simulate the schematic of every block, the preamp and latch",
@@ -403,8 +403,8 @@ def timing_section(aperture, corners_run):
 
 
 def power_section(power, corners_run):
-    rows = [[corner, f"{power['vcc_ma'][corner]:g}", f"{power['analog_mw'][corner]:g}",
-             f"{power['vdd_ma'][corner]:g}", f"{power['logic_mw'][corner]:g}", f"{power['total_mw'][corner]:g}"]
+    rows = [[corner, f"{power['vcc_ma'][corner]:.2f}", f"{power['analog_mw'][corner]:.1f}",
+             f"{power['vdd_ma'][corner]:.2f}", f"{power['logic_mw'][corner]:.2f}", f"{power['total_mw'][corner]:.1f}"]
             for corner in CORNERS]
     return heading("6 Power") + paragraph(
         f"The supply currents and power over a converter transient are listed below ({corners_run},",

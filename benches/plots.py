@@ -226,7 +226,7 @@ def convert_codes(folder, vcc, vdd):
 
 def run_setting(folder, name):
     """A parameter that signoff set in a run's deck (vdd, vdd_logic)."""
-    text = (Path(folder) / "run.sp").read_text(errors="replace")
+    text = (Path(folder) / "run.sp").read_text(errors="replace").split(".include cells.spice", 1)[0]
     found = re.search(rf"^\.param {name}=(\S+)\s*$", text, re.M)
     if not found:
         raise PlotError(f"{folder}/run.sp sets no {name}")

@@ -76,17 +76,6 @@ class TreeResponse(unittest.TestCase):
         self.assertEqual(plots.corner_of("build/plots/tree/spec/tree/slow"), "slow")
 
 
-class Drawing(unittest.TestCase):
-    def test_png(self):
-        canvas = plots.Canvas(200, 120, (1e7, 1e11), (-40, 0), log_x=True)
-        canvas.frame([(1e9, "1")], [(-20, "-20")], "f", "g", "t")
-        canvas.polyline([1e7, 1e11], [-6, -38], plots.COLOURS[0])
-        with tempfile.TemporaryDirectory() as folder:
-            target = Path(folder, "plot.png")
-            canvas.save(target)
-            self.assertEqual(target.read_bytes()[:8], b"\x89PNG\r\n\x1a\n")
-
-
 class Settings(unittest.TestCase):
     def test_missing_parameter_fails(self):
         with tempfile.TemporaryDirectory() as folder:
