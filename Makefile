@@ -105,6 +105,16 @@ crossings: rtl extract
 build/cross/%.log:
 	-$(SIGNOFF) sim $(CROSS_CONFIG) $($*) --samples 0 --out build/cross/$* -j 1 > $@ 2>&1
 
+# ---------------------------------------------------------------- encoder testbench and flow
+# The reset test and the Verilator testbench, then the stock OpenROAD flow
+# with its slack at the slow and fast Liberty corners.
+
+.PHONY: logic
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic flow --out build/logic_sim
+	@grep -h "^flow wall time" build/logic_sim/spec/flow/tt/command.log
+
 # ---------------------------------------------------------------- tests
 
 test: unit signoff

@@ -219,6 +219,50 @@ def capture_margin(time, clocks, bits, vdd):
     return margin
 
 
+def delays_after(edges, moments):
+    """Time from the latest edge at or before each moment, for the moments
+    between the first and the last edge."""
+    edges = np.sort(np.asarray(edges))
+    moments = np.asarray(moments)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two clock edges")
+    inside = moments[(moments >= edges[0]) & (moments < edges[-1])]
+    return inside - edges[np.searchsorted(edges, inside, side="right") - 1]
+
+
+def data_window(time, clock, bits, vdd):
+    """Earliest and latest raw bit transition after the lane clock rising edge
+    that precedes it."""
+    edges = crossings(time, clock, vdd / 2, True)
+    moments = []
+    for wave in bits:
+        moments += list(crossings(time, wave, vdd / 2, True)) + list(crossings(time, wave, vdd / 2, False))
+    delays = delays_after(edges, moments)
+    if len(delays) == 0:
+        raise MeasureError("no raw bit changes between lane clock edges")
+    return float(np.min(delays)), float(np.max(delays))
+
+
+def transition_time(time, wave, vdd):
+    """Longest 20 to 80% transition of a waveform, rising or falling. A pulse
+    that turns back before the far level is no transition."""
+    longest = None
+    for rising in (True, False):
+        low = crossings(time, wave, 0.2 * vdd, rising)
+        high = crossings(time, wave, 0.8 * vdd, rising)
+        starts, ends = (low, high) if rising else (high, low)
+        for start in starts:
+            later_ends = ends[ends > start]
+            later_starts = starts[starts > start]
+            if len(later_ends) == 0 or (len(later_starts) and later_starts[0] < later_ends[0]):
+                continue
+            span = later_ends[0] - start
+            longest = span if longest is None else max(longest, span)
+    if longest is None:
+        raise MeasureError("no complete transition")
+    return float(longest)
+
+
 # ---------------------------------------------------------------- thresholds
 
 def dc_thresholds(vid, outputs):
@@ -574,6 +618,16 @@ def post_convert(folder):
     print(f"enob = {enob(codes):.3f}")
     margin = capture_margin(time, [lane, lane_clocks[0]], list(raw), vdd)
     print(f"capture_margin_ps = {margin * 1e12:.1f}")
+    for name, clock in (("even", lane), ("odd", lane_clocks[0])):
+        first, last = data_window(time, clock, list(raw), vdd)
+        print(f"raw_after_{name}_min_ps = {first * 1e12:.1f}")
+        print(f"raw_after_{name}_max_ps = {last * 1e12:.1f}")
+    print(f"raw_transition_max_ps = {max(transition_time(time, wave, vdd) for wave in raw) * 1e12:.1f}")
+    odd_delay = delays_after(crossings(time, lane, vdd / 2, True), crossings(time, lane_clocks[0], vdd / 2, True))
+    if len(odd_delay) == 0:
+        raise MeasureError("no odd lane clock edge falls between even ones")
+    print(f"odd_clock_delay_min_ps = {np.min(odd_delay) * 1e12:.1f}")
+    print(f"odd_clock_delay_max_ps = {np.max(odd_delay) * 1e12:.1f}")
     vectors = read_raw(folder / "convert.raw")
     peak, name = vbc_max(switching(_transistors(folder)), vectors)
     print(f"vbc_max_v = {peak:.4f}")

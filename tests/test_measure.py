@@ -125,6 +125,63 @@ class Alignment(unittest.TestCase):
         self.assertAlmostEqual(margin, 0.2e-9, delta=2e-12)
 
 
+class DataWindow(unittest.TestCase):
+    time = np.arange(0, 6e-9, 1e-12)
+
+    def square(self, delay, period=1e-9):
+        return 1.2 * (((self.time - delay) % period) < period / 2)
+
+    def test_window_after_rising_edges(self):
+        # bits change at 0.26 and 0.76 ns after every rising clock edge
+        clock = self.square(0.1e-9)
+        first, last = measure.data_window(self.time, clock, [self.square(0.36e-9)], 1.2)
+        self.assertAlmostEqual(first, 0.26e-9, delta=2e-12)
+        self.assertAlmostEqual(last, 0.76e-9, delta=2e-12)
+
+    def test_falling_clock_edge_is_not_taken(self):
+        # one change a clock period, 0.26 ns after the rising edge and 0.76 ns
+        # after the falling one
+        bit = self.square(0.36e-9, period=2e-9)
+        first, last = measure.data_window(self.time, self.square(0.1e-9), [bit], 1.2)
+        self.assertAlmostEqual(first, 0.26e-9, delta=2e-12)
+        self.assertAlmostEqual(last, 0.26e-9, delta=2e-12)
+
+    def test_earliest_and_latest_over_bits_in_either_order(self):
+        clock = self.square(0.1e-9)
+        early, late = self.square(0.30e-9, period=2e-9), self.square(0.80e-9, period=2e-9)
+        for bits in ([early, late], [late, early]):
+            first, last = measure.data_window(self.time, clock, bits, 1.2)
+            self.assertAlmostEqual(first, 0.20e-9, delta=2e-12)
+            self.assertAlmostEqual(last, 0.70e-9, delta=2e-12)
+
+    def test_odd_clock_delay(self):
+        even = measure.crossings(self.time, self.square(0.1e-9), 0.6, True)
+        odd = measure.crossings(self.time, self.square(0.62e-9), 0.6, True)
+        delays = measure.delays_after(even, odd)
+        self.assertEqual(len(delays), len(even) - 1)
+        self.assertAlmostEqual(float(np.min(delays)), 0.52e-9, delta=2e-12)
+        self.assertAlmostEqual(float(np.max(delays)), 0.52e-9, delta=2e-12)
+
+    def test_quiet_bits_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.data_window(self.time, self.square(0.1e-9), [np.zeros_like(self.time)], 1.2)
+
+    def test_missing_clock_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.data_window(self.time, np.zeros_like(self.time), [self.square(0.36e-9)], 1.2)
+
+    def test_transition_time(self):
+        # 0 to 1.2 V in 100 ps, so 20 to 80% takes 60 ps; the fall takes 40 ps
+        wave = np.interp(self.time, [0, 1e-9, 1.1e-9, 3e-9, 3.0667e-9, 6e-9], [0, 0, 1.2, 1.2, 0, 0])
+        self.assertAlmostEqual(measure.transition_time(self.time, wave, 1.2), 60e-12, delta=2e-12)
+        self.assertAlmostEqual(measure.transition_time(self.time, wave[::-1], 1.2), 60e-12, delta=2e-12)
+
+    def test_runt_is_no_transition(self):
+        wave = np.interp(self.time, [0, 1e-9, 1.1e-9, 1.2e-9, 6e-9], [0, 0, 0.7, 0, 0])
+        with self.assertRaises(measure.MeasureError):
+            measure.transition_time(self.time, wave, 1.2)
+
+
 class Thresholds(unittest.TestCase):
     def test_fit_error(self):
         thresholds = (np.arange(7) - 3) * 0.05 + 0.002
