@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 root=$PWD
 
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}"
-for tool in make yosys openroad sta; do
+for tool in make yosys openroad sta /usr/bin/time; do
     command -v "$tool" > /dev/null || { echo "error: missing tool: $tool" >&2; exit 1; }
 done
 
@@ -21,11 +21,10 @@ logs=$orfs/logs/ihp-sg13g2/hubcat_encoder/base
 
 # ---------------------------------------------------------------- flow
 # Every work folder goes under WORK_HOME, so nothing is written in FLOW_HOME.
-# MATCH_CELL_FOOTPRINT is set on the command line because the platform
-# assigns it after the design's settings; with it the resizer cannot swap
-# a gate for a stronger one of another width.
+# MATCH_CELL_FOOTPRINT is cleared on the command line because the platform
+# sets it after the design's settings, and while it is set the resizer
+# cannot swap a gate for a stronger one of another width.
 
-start=$(date +%s.%N)
 if ! /usr/bin/time -f "%e %U %S" -o "$work/flow_time.txt" \
         make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" \
         MATCH_CELL_FOOTPRINT=0 NUM_CORES="${FLOW_CORES:-2}" > "$work/flow.log" 2>&1; then

@@ -18,10 +18,11 @@ set_timing_derate -late  1.05
 # ---------------------------------------------------------------- raw bits
 # Data window of T[6:0] at the encoder's pins: the earliest and the latest
 # raw bit transition after the rising edge of each lane clock at its pin,
-# over the 64-sample record of the convert bench (signoff sim
-# signoff/hubcat.toml convert --corner CORNER, drawn slice extracted, other
-# blocks schematic). Edges are the slowest 20 to 80% transition of the bits.
-# The constraints take the widest window and the slowest edge.
+# over the 64-sample record of the convert bench on transistors (signoff sim
+# signoff/hubcat.toml convert --corner CORNER on the netlists of commit
+# 296a93a, drawn slice extracted, other blocks schematic). Edges are the
+# slowest 20 to 80% transition of the bits. The constraints take the widest
+# window and the slowest edge.
 #
 #   corner   after CLK_EVEN (ns)   after CLK_ODD (ns)   edge (ns)
 #   tt       0.2588   0.7933       0.2587   0.7987      0.1006
