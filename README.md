@@ -93,6 +93,9 @@ make test      # unit tests, the encoder's reset test, then signoff run, whole
 make corners   # every bench at tt, slow and fast, record under runs/
 make mismatch  # 30 threshold samples a corner and the contribution table, record under runs/
 make crossings # each block's shortest bench at the crossings, record under runs/
+make logic     # the encoder's testbenches and its stock OpenROAD flow
+make plots     # tree and converter runs for the datasheet plots, record under runs/
+make datasheet # doc/datasheet.rst from signoff's table and the latest records
 ```
 
 `make typ` runs the convert bench through `signoff sim` and prints the 64
@@ -109,6 +112,21 @@ build/layout/slice_pex.spice, which both signoff/slice.toml (DRC, LVS, gain
 and area of the slice) and signoff/hubcat.toml name as the slice's
 extraction. doc/slice_layout.rst describes the layout and its figures.
 
+`make logic` runs the encoder's Icarus reset test and a self-checking
+Verilator testbench, which checks every code, single bubble and sparkle in
+both lanes with resets in the middle of the record. It then runs the stock
+OpenROAD flow on rtl/encoder.sv with the two lane clocks and the raw-bit data
+window measured in the transistor converter runs, and prints the routing
+violations and the worst setup and hold slack at the slow and fast Liberty
+corners with a 5% derate. Area density is not counted among the violations
+(it is left to chip-level fill), and stands in signoff/pending.
+
+`make plots` reruns the tree bench at tt, slow and fast and the converter at
+tt, records the runs under runs/ and draws the datasheet plots in doc/ with
+ImageMagick. `make datasheet` writes doc/datasheet.rst from signoff's
+spec/table.md (DATASHEET_TABLE, by default that of the last `signoff run`),
+the latest records and signoff/pending, and reruns nothing.
+
 `make crossings` runs outside CI. It runs each block's shortest bench at the
 crossings of the specification's ranges (slow and cold, slow and hot, fast and
 hot at 3.135 V, fast and cold at 3.465 V, and passives against transistors),
@@ -119,10 +137,12 @@ signoff's `--at` sets only the supply, the temperature and deck parameters.
 ## 3 Tools
 
 The project needs ngspice 45 with XSPICE and its ivlng code model (d_cosim with
-Icarus), Icarus Verilog, Yosys with read_slang, OpenSTA, Python 3 with NumPy,
-the KLayout Python module (`$PYTHON_EXE`), Magic and Netgen for the slice's
-extraction and LVS, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of
-this machine. signoff runs every bench at the tt, slow and fast corners and
+Icarus), Icarus Verilog, Verilator 5, Yosys with read_slang, OpenSTA, OpenROAD
+and the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with NumPy, the
+KLayout Python module (`$PYTHON_EXE`), Magic and Netgen for the slice's
+extraction and LVS, the IHP SG13G2 kit under `$PDK_ROOT`, ImageMagick for
+`make plots` (outside CI), and `signoff`, the sign-off command of this
+machine. signoff runs every bench at the tt, slow and fast corners and
 holds each figure to its row. Its last line is the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, with its reason.
@@ -133,9 +153,10 @@ signoff/pending, with its reason.
 |---|---|
 | spice/ | One hand-written subcircuit a block, and the top level hubcat.sp |
 | rtl/encoder.sv | Lane registers, majority bubble correction, Gray coding |
+| flow/ | Configuration, constraints and scripts of the encoder's stock OpenROAD flow |
 | layout/ | The slice's layout script, its plot and the extraction post-processing |
-| benches/ | ngspice decks, the measurement module measure.py, the power script, the mismatch table and the run recorder |
+| benches/ | ngspice decks, the measurement module measure.py, the power script, the mismatch table, the run recorder, the encoder testbench, the flow script, and the datasheet and plot scripts |
 | signoff/ | The locked limits (unchanged copy), hubcat.toml, slice.toml and the pending list |
-| tests/ | Unit tests of the measurements, the run record and the slice extraction, the encoder's Icarus test, cases and the planted layout fault |
-| doc/ | Design review table, design failures, the slice layout page and its plot |
+| tests/ | Unit tests of the measurements, the run record, the slice extraction and the datasheet, the encoder's Icarus test, cases and the planted faults (layout, two circuit, one logic) |
+| doc/ | The datasheet and its plots, design review table, design failures, the slice layout page |
 | runs/ | Dated records of runs and of the attempts on a missed row |
