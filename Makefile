@@ -105,6 +105,23 @@ crossings: rtl extract
 build/cross/%.log:
 	-$(SIGNOFF) sim $(CROSS_CONFIG) $($*) --samples 0 --out build/cross/$* -j 1 > $@ 2>&1
 
+# ---------------------------------------------------------------- model
+# The model bench's block runs at every corner through signoff, without
+# the transistor converter (MODEL_BLOCKS_ONLY), then the model's 4096-sample
+# records against frequency and level, the record under runs/ and the
+# datasheet's plot. Outside CI.
+
+.PHONY: model
+
+model: rtl extract
+	rm -rf build/model/sim
+	mkdir -p build/model
+	-MODEL_BLOCKS_ONLY=1 $(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --samples 0 --out build/model/sim -j 2 \
+		> build/model/signoff.log 2>&1
+	cp build/model/signoff.log build/model/sim/
+	$(PYTHON) benches/model.py sweep build/model/sim build/model/sweep.md doc/model_enob.png
+	$(PYTHON) benches/record.py build/model/sim model build/model/sweep.md
+
 # ---------------------------------------------------------------- tests
 
 test: unit signoff
