@@ -160,6 +160,15 @@ def read_rows(path, columns):
     return table
 
 
+def termination_ratio(source, pins):
+    """INP - INN over the source's half difference, the slope of the sweep:
+    exactly 1 with 50 ohm terminations."""
+    slope = np.polyfit(np.asarray(source, dtype=float), np.asarray(pins, dtype=float), 1)[0]
+    if not 0.5 < slope < 1.5:
+        raise ModelError(f"the pins take {slope:.3f} of the source, so the termination is not 50 ohm")
+    return slope
+
+
 def joined_sweep(up, down):
     """One table rising in vid from the two halves of the threshold sweep."""
     up, down = read_rows(up, 9), read_rows(down, 9)
@@ -448,20 +457,22 @@ def bench(folder, blocks_only=False):
     table = measure.read_table(folder / "tree_ac.txt", 3)
     response = table[:, 1] + 1j * table[:, 2]
     pole1, pole2, rms = fit_poles(table[:, 0], response)
-    gain = 2 * abs(response[0])
     print_figure("pole1_ghz", pole1 / 1e9)
     print_figure("pole2_ghz", pole2 / 1e9)
     print_figure("pole_fit_rms", rms, 3)
-    print_figure("tree_gain", gain)
 
     # thresholds
     _, cpu["thresholds"] = ngspice(folder, "thresholds", dc, ["thresholds_up.txt", "thresholds_down.txt"])
     table = joined_sweep(folder / "thresholds_up.txt", folder / "thresholds_down.txt")
     thresholds = measure.dc_thresholds(table[:, 1], table[:, 2:].T)
+    termination = termination_ratio(table[:, 0], table[:, 1])
+    print_figure("termination", termination)
     offset, step, error = measure.threshold_fit(thresholds)
     for number, value in enumerate(thresholds):
         print_figure(f"threshold{number}_mv", value * 1e3, 5)
     print_figure("lsb_mv", step * 1e3, 5)
+    gain = 2 * abs(response[0]) / termination
+    print_figure("tree_gain", gain)
 
     # regeneration
     t90s, overdrives = [], []
@@ -504,7 +515,8 @@ def bench(folder, blocks_only=False):
     print_figure("aperture_ps", aperture * 1e12)
 
     # model
-    arguments = [f"+pole1_ghz={pole1 / 1e9:.6g}", f"+pole2_ghz={pole2 / 1e9:.6g}", f"+tree_gain={gain:.6g}"]
+    arguments = [f"+termination={termination:.6g}", f"+pole1_ghz={pole1 / 1e9:.6g}", f"+pole2_ghz={pole2 / 1e9:.6g}",
+                 f"+tree_gain={gain:.6g}"]
     arguments += [f"+threshold{k}={value:.6g}" for k, value in enumerate(thresholds)]
     arguments += [f"+tau_ps={tau * 1e12:.6g}", f"+t90_ps={t90s[0] * 1e12:.6g}", f"+overdrive={overdrives[0]:.6g}",
                   f"+aperture_ps={aperture * 1e12:.6g}", f"+vdd_logic={vdd:.6g}"]

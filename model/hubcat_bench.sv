@@ -8,12 +8,14 @@ module hubcat_bench;
 
     // ------------------------------------------------------------ source
     // As in the convert deck: each side a 50 ohm source of amplitude apin
-    // around cm, against 50 ohm to VCC at each pin, so that INP - INN is
-    // apin sin(2 pi fin t + phase). The clock crosses at the pins at 250 ps
-    // and every 250 ps after, falling first, with 20 ps edges of 0.4 V p-p.
+    // around cm, against the termination to VCC at each pin, so that INP - INN
+    // is termination x apin sin(2 pi fin t + phase), where termination is 1
+    // for exactly 50 ohm. The clock crosses at the pins at 250 ps and every
+    // 250 ps after, falling first, with 20 ps edges of 0.4 V p-p.
 
     real   fin_hz     = 968.75e6;
     real   apin       = 0.178;
+    real   termination = 1.0;
     real   phase_deg  = 17.0;
     real   cm         = 3.1;
     real   vdd_logic  = 1.2;
@@ -45,6 +47,7 @@ module hubcat_bench;
     initial begin
         void'($value$plusargs("fin_hz=%f", fin_hz));
         void'($value$plusargs("apin=%f", apin));
+        void'($value$plusargs("termination=%f", termination));
         void'($value$plusargs("phase_deg=%f", phase_deg));
         void'($value$plusargs("cm=%f", cm));
         void'($value$plusargs("vdd_logic=%f", vdd_logic));
@@ -58,7 +61,7 @@ module hubcat_bench;
     // ------------------------------------------------------------ stimulus
 
     initial forever begin
-        vid = apin * $sin(2.0 * PI * fin_hz * $realtime * 1e-12 + phase_deg * PI / 180.0);
+        vid = termination * apin * $sin(2.0 * PI * fin_hz * $realtime * 1e-12 + phase_deg * PI / 180.0);
         #1;
     end
 

@@ -207,6 +207,19 @@ class Sweep(unittest.TestCase):
                 model.joined_sweep(up, Path(folder) / "none.txt")
 
 
+class Termination(unittest.TestCase):
+    def test_slope_of_the_sweep(self):
+        source = np.linspace(-0.24, 0.24, 49)
+        self.assertAlmostEqual(model.termination_ratio(source, 1.042 * source + 0.003), 1.042, delta=1e-9)
+
+    def test_inverted_or_open_pins_fail(self):
+        source = np.linspace(-0.24, 0.24, 49)
+        with self.assertRaises(model.ModelError):
+            model.termination_ratio(source, -source)
+        with self.assertRaises(model.ModelError):
+            model.termination_ratio(source, 2 * source)
+
+
 class Agreement(unittest.TestCase):
     def test_delta_both_ways(self):
         self.assertAlmostEqual(model.enob_delta(2.9, 2.7), 0.2, delta=1e-12)
