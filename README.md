@@ -93,6 +93,7 @@ make test      # unit tests, the encoder's reset test, then signoff run, whole
 make corners   # every bench at tt, slow and fast, record under runs/
 make mismatch  # 30 threshold samples a corner and the contribution table, record under runs/
 make crossings # each block's shortest bench at the crossings, record under runs/
+make model     # block runs at every corner, then the model's ENOB against frequency and level
 make logic     # the encoder's testbenches and its stock OpenROAD flow
 make plots     # tree and converter runs for the datasheet plots, record under runs/
 make datasheet # doc/datasheet.rst from signoff's table and the latest records
@@ -111,6 +112,16 @@ runs Magic's C-only extraction through `signoff extract` and writes
 build/layout/slice_pex.spice, which both signoff/slice.toml (DRC, LVS, gain
 and area of the slice) and signoff/hubcat.toml name as the slice's
 extraction. doc/slice_layout.rst describes the layout and its figures.
+
+The model bench of `signoff run` takes the tree's poles, the seven
+thresholds, the termination ratio, the latch's regeneration time constant and
+the pin-referred sampling delay from its own block runs at each corner, runs
+the real-number model (model/hubcat_model.sv, with rtl/encoder.sv inside it)
+under Verilator 5 and the transistor converter on the same 64-sample record,
+and prints `enob_delta`. `make model` runs the same block runs at tt, slow and
+fast without the converter (MODEL_BLOCKS_ONLY=1), then the model's ENOB
+against input frequency and level over 4096-sample records, and writes its
+record under runs/ and doc/model_enob.png.
 
 `make logic` runs the encoder's Icarus reset test and a self-checking
 Verilator testbench, which checks every code, single bubble and sparkle in
@@ -153,9 +164,10 @@ signoff/pending, with its reason.
 |---|---|
 | spice/ | One hand-written subcircuit a block, and the top level hubcat.sp |
 | rtl/encoder.sv | Lane registers, majority bubble correction, Gray coding |
+| model/ | The real-number model and its Verilator top |
 | flow/ | Configuration, constraints and scripts of the encoder's stock OpenROAD flow |
 | layout/ | The slice's layout script, its plot and the extraction post-processing |
-| benches/ | ngspice decks, the measurement module measure.py, the power script, the mismatch table, the run recorder, the encoder testbench, the flow script, and the datasheet and plot scripts |
+| benches/ | ngspice decks, the measurement module measure.py, the power script, the mismatch table, the run recorder, the model bench and its sweep, the encoder testbench, the flow script, and the datasheet and plot scripts |
 | signoff/ | The locked limits (unchanged copy), hubcat.toml, slice.toml and the pending list |
 | tests/ | Unit tests of the measurements, the run record, the slice extraction and the datasheet, the encoder's Icarus test, cases and the planted faults (layout, two circuit, one logic) |
 | doc/ | The datasheet and its plots, design review table, design failures, the slice layout page |
