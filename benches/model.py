@@ -27,7 +27,9 @@ SOURCES = ("model/hubcat_bench.sv", "model/hubcat_model.sv", "rtl/encoder.sv")
 # Each delay trial ramps the pins from -STEP_LEVEL to +STEP_LEVEL over
 # STEP_RAMP, centred at its offset from a falling clock crossing, and back
 # at STEP_RETURN, one trial on each edge from the third on. The second
-# round splits the first round's bracket into 1 ps steps.
+# round splits the first round's bracket into 1 ps steps. The comparator
+# lag is timed by the same search from a deeper overload (DEEP_LEVEL up to
+# STEP_LEVEL), whose ramp crosses zero later and which starts earlier.
 
 OVERDRIVES = (5e-3, 1.25e-3)
 STEP_LEVEL = 0.1
@@ -37,6 +39,9 @@ READ_AFTER = 400e-12
 FIRST_EDGE = 2
 ROUND_ONE = np.arange(-150e-12, 31e-12, 12e-12)
 ROUND_TWO_STEP = 1e-12
+DEEP_LEVEL = 0.25
+DEEP_ROUND_ONE = np.arange(-210e-12, 31e-12, 12e-12)
+LAG_LIMITS = (0.1e-12, 400e-12)
 HOLD = 250e-12
 CLOCK_FIRST = 250e-12
 
@@ -196,22 +201,24 @@ def regen_deck(header, netlist, overdrive, name):
         {r"^\.param\s+over\s*=": [f".param over={overdrive:.6g}"]})
 
 
-def trial_source(offsets, level=STEP_LEVEL, ramp=STEP_RAMP, back=STEP_RETURN, first=FIRST_EDGE):
-    """PWL points (s, V) of the pin difference: -level, and a ramp to +level
-    centred each offset after a falling clock crossing, back at a fixed phase."""
-    points = [(0.0, -level)]
+def trial_source(offsets, level=STEP_LEVEL, ramp=STEP_RAMP, back=STEP_RETURN, first=FIRST_EDGE, depth=None):
+    """PWL points (s, V) of the pin difference: -depth, and a ramp to +level
+    centred each offset after a falling clock crossing, back at a fixed phase.
+    depth is level unless given."""
+    depth = level if depth is None else depth
+    points = [(0.0, -depth)]
     for number, offset in enumerate(offsets):
         edge = CLOCK_FIRST + (first + number) * measure.SAMPLE_PERIOD
-        points += [(edge + offset - ramp / 2, -level), (edge + offset + ramp / 2, level),
-                   (edge + back - ramp / 2, level), (edge + back + ramp / 2, -level)]
+        points += [(edge + offset - ramp / 2, -depth), (edge + offset + ramp / 2, level),
+                   (edge + back - ramp / 2, level), (edge + back + ramp / 2, -depth)]
     times = [point[0] for point in points]
     if any(b <= a for a, b in zip(times, times[1:])):
         raise ModelError("trial offsets overlap the return of the input")
     return points
 
 
-def delay_deck(header, netlist, offsets):
-    points = trial_source(offsets)
+def delay_deck(header, netlist, offsets, depth=STEP_LEVEL):
+    points = trial_source(offsets, depth=depth)
     stop = CLOCK_FIRST + (FIRST_EDGE + len(offsets)) * measure.SAMPLE_PERIOD
 
     def pwl(sign):
@@ -330,14 +337,16 @@ def flip_offset(offsets, decisions):
     return flip, offsets[taken - 1], offsets[taken]
 
 
-def filtered_ramp(pole1, pole2, level, threshold, ramp=STEP_RAMP, step=1e-12):
-    """Time from a ramp's centre to the tree output crossing threshold, the
-    ramp going from -level to +level, on the model's own step update."""
-    if not -level < threshold < level:
+def filtered_ramp(pole1, pole2, level, threshold, ramp=STEP_RAMP, step=1e-12, depth=None, lag=0.0):
+    """Time from a ramp's centre to the tree output, and after it the
+    comparator lag (s), crossing threshold, the ramp going from -depth to
+    +level, on the model's own step update."""
+    depth = level if depth is None else depth
+    if not -depth < threshold < level:
         raise ModelError("the threshold lies outside the ramp")
     times = np.arange(-ramp, 20 * ramp, step)
-    ramp_input = np.clip(times / (ramp / 2), -1, 1) * level
-    taus = [1 / (2 * math.pi * pole) for pole in (pole1, pole2) if pole > 0]
+    ramp_input = (level - depth) / 2 + np.clip(times / (ramp / 2), -1, 1) * (level + depth) / 2
+    taus = [1 / (2 * math.pi * pole) for pole in (pole1, pole2) if pole > 0] + ([lag] if lag > 0 else [])
     output = ramp_input
     for tau in taus:
         decay = math.exp(-step / tau)
@@ -352,6 +361,38 @@ def filtered_ramp(pole1, pole2, level, threshold, ramp=STEP_RAMP, step=1e-12):
         raise ModelError("the filtered ramp never crosses the threshold")
     k = above[0]
     return times[k - 1] + (threshold - output[k - 1]) / (output[k] - output[k - 1]) * step
+
+
+def comparator_lag(flips, depths, pole1, pole2, threshold, level=STEP_LEVEL, limits=LAG_LIMITS):
+    """Time constant of a first-order comparator stage after the tree, from
+    the ramp flip offsets of the delay search at two overload depths.
+
+    The decision flips where the lagged ramp crosses the threshold at the
+    sampling instant, so flip + filtered_ramp is the same for both depths.
+    A first-order stage adds about lag ln((depth + level) / level) to the
+    crossing, so the deeper trial flips earlier."""
+    (flip_a, flip_b), (depth_a, depth_b) = flips, depths
+    if not all(math.isfinite(value) for value in (flip_a, flip_b, depth_a, depth_b)):
+        raise ModelError("a flip offset or a depth is not finite")
+    if depth_a <= 0 or depth_b <= depth_a:
+        raise ModelError(f"depths {depth_a:.3g} and {depth_b:.3g} V are not two rising overloads")
+
+    def excess(lag):
+        later = filtered_ramp(pole1, pole2, level, threshold, depth=depth_b, lag=lag)
+        earlier = filtered_ramp(pole1, pole2, level, threshold, depth=depth_a, lag=lag)
+        return (later - earlier) - (flip_a - flip_b)
+
+    low, high = limits
+    if excess(low) > 0:
+        raise ModelError(f"the deeper overload flips {(flip_a - flip_b) * 1e12:.1f} ps earlier, "
+                         "no more than the tree alone explains")
+    if excess(high) < 0:
+        raise ModelError(f"the deeper overload flips {(flip_a - flip_b) * 1e12:.1f} ps earlier, "
+                         f"more than a {high * 1e12:.0f} ps stage explains")
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    return math.sqrt(low * high)
 
 
 def trial_decisions(time, clock, bit, count, first=FIRST_EDGE, after=READ_AFTER):
@@ -444,6 +485,24 @@ def print_figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
+def flip_search(folder, header, netlist, name, first_round, depth):
+    """Ramp flip offset in two rounds, and the CPU seconds of both."""
+    offsets, known, cpu = first_round, ([], []), 0.0
+    for round_number in (1, 2):
+        deck = f"{name}{round_number}"
+        _, seconds = ngspice(folder, deck, delay_deck(header, netlist, offsets, depth), ["delay.txt"])
+        cpu += seconds
+        table = measure.read_table(folder / "delay.txt", 4)
+        (folder / "delay.txt").rename(folder / f"{deck}.txt")
+        decisions = trial_decisions(table[:, 0], table[:, 1], table[:, 2], len(offsets))
+        print(f"{name} round {round_number}: " + " ".join(f"{o * 1e12:.1f}:{d}" for o, d in zip(offsets, decisions)))
+        # the first round's bracket closes the second round at both ends
+        flip, low, high = flip_offset(np.concatenate([known[0], offsets]), np.concatenate([known[1], decisions]))
+        known = ([low, high], [1, 0])
+        offsets = np.arange(low + ROUND_TWO_STEP, high - ROUND_TWO_STEP / 2, ROUND_TWO_STEP)
+    return flip, cpu
+
+
 def bench(folder, blocks_only=False):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -496,22 +555,15 @@ def bench(folder, blocks_only=False):
     print_figure("tau_ps", tau * 1e12)
     print_figure("window_uv", meta * 1e6)
 
-    # sampling delay, two rounds
-    offsets, known = ROUND_ONE, ([], [])
-    for round_number in (1, 2):
-        name = f"delay{round_number}"
-        _, cpu[name] = ngspice(folder, name, delay_deck(header, netlist, offsets), ["delay.txt"])
-        table = measure.read_table(folder / "delay.txt", 4)
-        (folder / "delay.txt").rename(folder / f"{name}.txt")
-        decisions = trial_decisions(table[:, 0], table[:, 1], table[:, 2], len(offsets))
-        print(f"round {round_number}: " + " ".join(f"{o * 1e12:.1f}:{d}" for o, d in zip(offsets, decisions)))
-        # the first round's bracket closes the second round at both ends
-        flip, low, high = flip_offset(np.concatenate([known[0], offsets]), np.concatenate([known[1], decisions]))
-        known = ([low, high], [1, 0])
-        offsets = np.arange(low + ROUND_TWO_STEP, high - ROUND_TWO_STEP / 2, ROUND_TWO_STEP)
-    crossing = filtered_ramp(pole1, pole2, STEP_LEVEL, thresholds[3])
+    # sampling delay, and the comparator lag from a deeper overload
+    flip, cpu["delay"] = flip_search(folder, header, netlist, "delay", ROUND_ONE, STEP_LEVEL)
+    deep_flip, cpu["deep"] = flip_search(folder, header, netlist, "deep", DEEP_ROUND_ONE, DEEP_LEVEL)
+    lag = comparator_lag((flip, deep_flip), (STEP_LEVEL, DEEP_LEVEL), pole1, pole2, thresholds[3])
+    crossing = filtered_ramp(pole1, pole2, STEP_LEVEL, thresholds[3], lag=lag)
     aperture = flip + crossing
     print_figure("ramp_flip_ps", flip * 1e12)
+    print_figure("deep_flip_ps", deep_flip * 1e12)
+    print_figure("lag_ps", lag * 1e12)
     print_figure("aperture_ps", aperture * 1e12)
 
     # model
@@ -519,7 +571,7 @@ def bench(folder, blocks_only=False):
                  f"+tree_gain={gain:.6g}"]
     arguments += [f"+threshold{k}={value:.6g}" for k, value in enumerate(thresholds)]
     arguments += [f"+tau_ps={tau * 1e12:.6g}", f"+t90_ps={t90s[0] * 1e12:.6g}", f"+overdrive={overdrives[0]:.6g}",
-                  f"+aperture_ps={aperture * 1e12:.6g}", f"+vdd_logic={vdd:.6g}"]
+                  f"+aperture_ps={aperture * 1e12:.6g}", f"+lag_ps={lag * 1e12:.6g}", f"+vdd_logic={vdd:.6g}"]
     (folder / "model.args").write_text("\n".join(arguments) + "\n")
     binary = build(folder / "model_obj")
     run_model(binary, folder, arguments, "model.txt", **source_of_record(vcc))

@@ -16,7 +16,7 @@ module hubcat_model (
 );
 
     // ------------------------------------------------------------ parameters
-    // The model bench sets the first eight from its block runs at the
+    // The model bench sets the first nine from its block runs at the
     // corner, by plusarg. The four timing values below them are the
     // converter's at tt and move no code away from the metastability window.
 
@@ -28,6 +28,7 @@ module hubcat_model (
     real t90_ps        = 125.0;    // clock edge to 90% of the latch swing ...
     real overdrive     = 5.0e-3;   // ... at this overdrive at the preamp input
     real aperture_ps   = -40.0;    // sampling instant after the CLKP - CLKN falling crossing
+    real lag_ps        = 0.0;      // comparator stage in overload, 0 for none
     real hold_ps       = 250.0;    // clock edge to the slave closing
     real bit_delay_ps  = 20.0;     // clock pins to latch clock, and ECL to CMOS
     real lane_delay_ps = 384.0;    // clock pins to lane clock at the lane registers
@@ -55,6 +56,7 @@ module hubcat_model (
         void'($value$plusargs("t90_ps=%f", t90_ps));
         void'($value$plusargs("overdrive=%f", overdrive));
         void'($value$plusargs("aperture_ps=%f", aperture_ps));
+        void'($value$plusargs("lag_ps=%f", lag_ps));
         void'($value$plusargs("hold_ps=%f", hold_ps));
         void'($value$plusargs("bit_delay_ps=%f", bit_delay_ps));
         void'($value$plusargs("lane_delay_ps=%f", lane_delay_ps));
@@ -62,15 +64,22 @@ module hubcat_model (
         draw = seed;
         if (pole1_ghz <= 0.0 || tau_ps <= 0.0 || overdrive <= 0.0 || tree_gain <= 0.0)
             $fatal(1, "model: a pole, tau_ps, overdrive and tree_gain must be positive");
+        if (lag_ps < 0.0)
+            $fatal(1, "model: lag_ps must not be negative");
         // t90 = t90_ps + tau ln(overdrive / v) reaches hold_ps at v = window
         window = overdrive * $exp(-(hold_ps - t90_ps) / tau_ps);
         $display("window_uv = %0.6g", window * 1e6);
     end
 
-    // ------------------------------------------------------------ tree
+    // ------------------------------------------------------------ tree and comparator lag
     // Each pole is advanced exactly over a step, with the input linear across
     // it: y' = (u - y) / tau gives y1 = u1 - s tau + (y0 - u0 + s tau) e^(-h/tau),
     // where s is the input's slope.
+    //
+    // The preamp and master lag the tree in overload, which compresses the
+    // codes at high input frequency. Each comparator sees x' = (v - x) / lag
+    // with v the tree output, its own threshold taken off after. The stage is
+    // linear, so it is run once on the tree output and kept with it.
 
     function automatic real pole_step(input real y0, input real u0, input real u1, input real tau);
         real slope;
@@ -80,7 +89,7 @@ module hubcat_model (
     endfunction
 
     real tau1, tau2;
-    real u_last, mid, mid_last, y;
+    real u_last, mid, mid_last, tree, tree_last, y;
     real history [DEPTH];
     longint tick = 0;
 
@@ -92,19 +101,22 @@ module hubcat_model (
         tau2 = pole2_ghz > 0.0 ? 1e3 / (2.0 * PI * pole2_ghz) : 0.0;
         u_last = VID;
         mid = VID;
+        tree = VID;
         y = VID;
         forever begin
             history[tick % DEPTH] = y;
             #(STEP);
             tick++;
             mid_last = mid;
+            tree_last = tree;
             mid = pole_step(mid, u_last, VID, tau1);
-            y = pole_step(y, mid_last, mid, tau2);
+            tree = pole_step(tree, mid_last, mid, tau2);
+            y = pole_step(y, tree_last, tree, lag_ps);
             u_last = VID;
         end
     end
 
-    // tree output at time t (ps), from the kept steps
+    // lagged tree output at time t (ps), from the kept steps
     function automatic real tree_at(input real t);
         real position, share;
         longint low;

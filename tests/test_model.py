@@ -171,6 +171,57 @@ class Delay(unittest.TestCase):
             model.trial_decisions(time, clock, np.full(len(time), 0.3), 20)
 
 
+class ComparatorLag(unittest.TestCase):
+    pole = 23.45e9
+    depths = (0.1, 0.25)
+
+    def flips(self, lag):
+        # the same sampling instant for both depths
+        return tuple(-model.filtered_ramp(self.pole, self.pole, 0.1, 0.0, depth=depth, lag=lag)
+                     for depth in self.depths)
+
+    def test_known_lag(self):
+        lag = model.comparator_lag(self.flips(40e-12), self.depths, self.pole, self.pole, 0.0)
+        self.assertAlmostEqual(lag, 40e-12, delta=0.2e-12)
+
+    def test_twice_the_lag(self):
+        single = model.comparator_lag(self.flips(25e-12), self.depths, self.pole, self.pole, 0.0)
+        double = model.comparator_lag(self.flips(50e-12), self.depths, self.pole, self.pole, 0.0)
+        self.assertAlmostEqual(double / single, 2, delta=0.02)
+
+    def test_step_lag_grows_with_the_log_of_the_overload(self):
+        # a step through one fast pole: lag ln((depth + level) / level)
+        lag = 4e-12
+        crossings = [model.filtered_ramp(1e14, 0.0, 0.1, 0.0, ramp=2e-12, step=0.02e-12, depth=depth, lag=lag)
+                     for depth in (0.1, 0.3)]
+        self.assertAlmostEqual(crossings[1] - crossings[0], lag * math.log(2), delta=0.1e-12)
+
+    def test_deeper_ramp_crosses_later(self):
+        # -0.3 to +0.1 V over 100 ps crosses zero 25 ps after its centre
+        crossing = model.filtered_ramp(1e13, 0.0, 0.1, 0.0, depth=0.3)
+        self.assertAlmostEqual(crossing, 25e-12, delta=0.3e-12)
+
+    def test_swapped_flips_fail(self):
+        early, late = self.flips(40e-12)
+        with self.assertRaises(model.ModelError):
+            model.comparator_lag((late, early), self.depths, self.pole, self.pole, 0.0)
+
+    def test_garbled_input_fails(self):
+        flips = self.flips(40e-12)
+        for bad_flips, bad_depths in (((math.nan, flips[1]), self.depths), (flips, (0.1, 0.1)),
+                                      (flips, (0.25, 0.1)), (flips, (-0.1, 0.25))):
+            with self.assertRaises(model.ModelError):
+                model.comparator_lag(bad_flips, bad_depths, self.pole, self.pole, 0.0)
+        with self.assertRaises(model.ModelError):
+            model.comparator_lag((flips[0], flips[0] - 1e-9), self.depths, self.pole, self.pole, 0.0)
+
+    def test_trial_source_from_the_depth(self):
+        points = model.trial_source([0.0], depth=0.25)
+        self.assertEqual(points[0][1], -0.25)
+        self.assertEqual(points[2][1], model.STEP_LEVEL)
+        self.assertEqual(points[-1][1], -0.25)
+
+
 class Sweep(unittest.TestCase):
     def write(self, folder, name, scale, vid):
         rows = [" ".join(f"{value:.6e}" for value in [x, v] + [v - 0.05 * k for k in range(7)])
