@@ -26,7 +26,8 @@ The rows below were made by `signoff sim signoff/hubcat.toml model --corner CORN
 |---|---|---|---|---|---|---|---|---|
 | tt | -66.5 | -101.5 | 61.14 | -3.861 | 2.796 | 2.694 | 0.103 | 988 |
 | slow | -73.5 | -101.5 | 46.27 | -21.81 | 3.052 | 2.739 | 0.313 | 1207 |
+| fast | -60.5 | -93.5 | 56.83 | 0.2888 | 2.589 | 2.603 | 0.014 | 878 |
 
-At tt the deeper search took 270 s of the bench's 988 s of CPU (171 s and 99 s for its two rounds), and 340 s of 1207 s at slow. Every block figure other than the lag and the sampling instant repeated the first attempt's at both corners.
+At tt the deeper search took 270 s of the bench's 988 s of CPU (171 s and 99 s for its two rounds), 340 s of 1207 s at slow and 226 s of 878 s at fast. Every block figure other than the lag and the sampling instant repeated the first attempt's at every corner.
 
-The lag meets the row at tt, where enob_delta falls from 0.358 to 0.103 bit, and misses it at slow, where it rises from 0.293 to 0.313 bit. The fast corner has not been run with the lag. At slow the model gives a full-scale code (0 or 7) on 24 of the 64 samples and the transistor converter on 20, so the converter compresses more at slow than a 46 ps stage does (18 against 20 at tt). The deeper search flipped at -101.5 ps at tt and slow, with every trial of its second round missed, so that flip lies within 1 ps of the first round's last taken trial. A coarser first round of the deeper search would cut its CPU, because its bracket lies far from both ends of the 21 trials.
+The lag meets the row at tt and fast, where enob_delta falls from 0.358 to 0.103 bit and from 0.269 to 0.014 bit, and misses it at slow, where it rises from 0.293 to 0.313 bit. At slow the model gives a full-scale code (0 or 7) on 24 of the 64 samples and the transistor converter on 20, so the converter compresses more at slow than a 46 ps stage does (18 against 20 at tt and 14 against 14 at fast). The deeper search flipped at -101.5 ps at tt and slow, with every trial of its second round missed, so that flip lies within 1 ps of the first round's last taken trial. The first trial of a second round was missed against its neighbours twice (slow delay search at -77 ps, fast deeper search at -101 ps), and the count of taken trials limits either to 1 ps. A coarser first round of the deeper search would cut its CPU, because its bracket lies far from both ends of the 21 trials.
