@@ -4,7 +4,7 @@ The model_agreement row of the specification holds the real-number model (model/
 
 ## 1 First attempt
 
-The comparators were ideal quantizers of the tree output (two real poles, the fitted thresholds and the tree gain), read at one sampling instant found by the ramp trials of the delay search, with the latch regeneration time constant and metastability window from the regeneration bench. The figures below come from the model records of 2026-12-22 (make model on commit 9bed259) and the convert runs of the same bench (tt from commit 9d25d1a).
+The comparators were ideal quantizers of the tree output (two real poles, the fitted thresholds and the tree gain), read at one sampling instant found by the ramp trials of the delay search, with the latch regeneration time constant and metastability window from the regeneration bench. The figures below come from make model on commit 9bed259 and the convert runs of the same bench (tt from commit 9d25d1a). The model record of 2026-12-22 under runs/ has since been rewritten by make model on commit 1e77c64, with the second attempt's model.
 
 | Corner | Model ENOB | Transistor ENOB | enob_delta (bit) |
 |---|---|---|---|
