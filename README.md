@@ -32,9 +32,13 @@ schematic" in the status column because the other blocks of each bench are
 simulated from their netlists; its notes list them, and the slice is not
 among them.
 
-Run: `bash .ci/run` in a clean clone of commit 6912faf with an empty HOME
+Run: `bash .ci/run` in a clean clone of commit 1e77c64 with an empty HOME
 (`signoff run signoff/slice.toml` then `signoff run signoff/hubcat.toml`, on 8
-cores), 1023 s wall time and 130.5 CPU minutes, verdict SIGNOFF OPEN (slice: SIGNOFF PASS).
+cores shared with one other simulation for its first minutes), 2148 s wall
+time and 182.2 CPU minutes, verdict SIGNOFF OPEN (slice: SIGNOFF PASS). The
+model row comes from the model with its parameters from block runs on the
+extracted slice, and the logic and flow rows from the encoder's RTL and its
+routed netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,16 +52,16 @@ cores), 1023 s wall time and 130.5 CPU minutes, verdict SIGNOFF OPEN (slice: SIG
 | total power, analog and logic | at most 350 | 285.23 | mW | tt | 285.23 | 285.23 | met on the schematic |
 | largest npn13G2 collector-emitter voltage at VCC 3.465 V, both ends of temperature | at most 1.5 |  | V |  |  |  | not measured |
 | phase margin of the Cherry Hooper feedback loop | at least 45 | 122.4 | deg | slow | 122.4 | 180 | met on the schematic |
-| model ENOB against transistor ENOB at 968.75 MHz | at most 0.2 |  | bit |  |  |  | not measured |
-| self-checking encoder bench around the model | at most 0 |  | count |  |  |  | not measured |
+| model ENOB against transistor ENOB at 968.75 MHz | at most 0.2 | 0.3129 | bit | slow | 0.0143 | 0.3129 | missed on the schematic |
+| self-checking encoder bench around the model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | encoder outputs unknown after reset, Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| routing and DRC violations of the encoder's stock OpenROAD flow | at most 0 |  | count |  |  |  | not measured |
-| worst setup slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations of the encoder's stock OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast Liberty corners, 5% derate | at least 0 | 0.0121 | ns | tt | 0.0121 | 0.0121 | met |
+| worst hold slack at the slow and fast Liberty corners, 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
 | enob_stretch | at least 2.8 | 2.603 | bit | fast | 2.603 | 2.739 | missed on the schematic (stretch) |
 | tree_bw_stretch | at least 15 | 17.13 | GHz | fast | 17.13 | 22.65 | met on the schematic (stretch) |
 | codes read from the lanes for the 64-sample record | at least 64 | 64 | count | tt | 64 | 64 | met on the schematic |
-| CPU time of the converter transient on one thread | at most 600 | 448.2 | s | slow | 317.3 | 448.2 | met on the schematic |
+| CPU time of the converter transient on one thread | at most 600 | 485.1 | s | slow | 331.6 | 485.1 | met on the schematic |
 | least time between a lane clock edge and a raw bit transition, on transistors | at least 100 | 179 | ps | fast | 179 | 210.5 | met on the schematic |
 | largest forward Vbc of a switching or signal npn13G2 over the converter transient | at most 0.4 | 0.3885 | V | slow | 0.348 | 0.3885 | met on the schematic |
 | largest forward Vbc of a switching or signal npn13G2, full scale and 0.6 V p-p clock at VCC 3.465 V | at most 0.4 |  | V |  |  |  | not measured |

@@ -25,8 +25,9 @@ without) and tree_hd3 stayed met (-67.1 dBc at tt). `signoff run
 signoff/hubcat.toml --only faults -j 1` on commit 8550804 planted both faults
 and gave the same figures (tree_bw 1.2419 to 1.5932 GHz, bias_stability 27.087
 to 29.133 deg, 3 outside each). Its clean comparison run, which reruns every
-row of the specification in that mode, was stopped, so the faults check itself
-has not been run to its verdict.
+row of the specification in that mode, was stopped there. The faults check of
+the sign-off run of commit 1e77c64 (`bash .ci/run` in a clean clone) passed 3
+of 3 items in 105 s: each planted fault, the logic one included, failed its row.
 
 ## 2 Logic fault
 
