@@ -34,7 +34,9 @@ signoff/pending.
        cells equal to the bit cells, the raw bits are registered first and
        encoding has the whole lane cycle.
      - lane_capture row (convert.capture_margin_ps, every corner); flow_setup
-       and flow_hold pending with the flow
+       and flow_hold rows (benches/flow.sh, input delays from the raw-bit
+       window of the convert runs), met with +0.0121 and +0.109 ns in the
+       sign-off run of commit 1e77c64
    * - R2
      - high
      - Single instances of matched devices give 6.4 mV of threshold sigma and
@@ -89,7 +91,9 @@ signoff/pending.
      - A model without the clock path's delay samples at another phase and
        uses up to 0.14 bit of the 0.2-bit agreement.
      - One pin-referred sampling delay from block simulations.
-     - model_agreement row (pending with the model)
+     - model_agreement row (benches/model.py): 0.103 bit at tt, 0.014 at fast
+       and 0.313 at slow in the sign-off run of commit 1e77c64 (model on
+       block runs of the extracted slice), pending after two attempts
    * - R10
      - medium
      - The LSB is 5% large at 3.465 V, so the 2.8-bit stretch is not

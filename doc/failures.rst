@@ -382,3 +382,21 @@ of a fix that a row holds are those of the sign-off run named in the README.
        signoff/pending until the operating points converge without
        stepping. Seen in the sign-off run of commit f1f8ebe, and the same
        convert and power runs converged with the 25 um values.
+   * - model
+     - With ideal comparators at one sampling delay, the model's ENOB was
+       0.27 to 0.36 bit above the transistors' (3.05 against 2.69 at tt).
+       The preamp and master lag the input after overload, which compresses
+       the codes by about 7.5% at 968.75 MHz, while the small-signal tree
+       and master responses are nearly flat there.
+     - A first-order comparator lag, taken from the delay search repeated
+       from a deeper overload, brought tt to 0.103 bit and fast to 0.014 bit.
+       Slow still misses with 0.313 bit (model attempts record of
+       2026-12-22 under runs/), and model_agreement stands in
+       signoff/pending.
+   * - encoder flow
+     - With the stock synthesis script tuned for speed, the raw-to-Gray
+       paths ending in an or3_1 missed setup by 4 to 20 ps at the slow
+       Liberty corner.
+     - The flow maps with ABC_AREA = 1, and MATCH_CELL_FOOTPRINT = 0 lets
+       the resizer use stronger cells. Setup slack is +0.0121 ns at slow in
+       the sign-off run of commit 1e77c64.
