@@ -133,8 +133,8 @@ l2_sinks = [f"{L2}XQS{side}0{k}" for k in (1, 3, 5, 7) for side in "PN"]
 l2_emitters = [f"{L2}XRS{side}0{k}" for k in (1, 3, 5, 7) for side in "PN"]
 loads_a = [f"{PRE}XRLA{string}{unit}" for string in range(1, 5) for unit in range(1, 5)]
 loads_b = [f"{PRE}XRLB{string}{unit}" for string in range(1, 5) for unit in range(1, 5)]
-quads = units(LAT, ("XQM3", "XQM1", "XQM2", "XQM4", "XQM5", "XQM6",
-                    "XQS3", "XQS1", "XQS2", "XQS4", "XQS5", "XQS6"))
+quads = units(LAT, ("XQM3", "XQM1", "XQM2", "XQM4", "XQM5", "XQM6", "XRKM",
+                    "XQS3", "XQS1", "XQS2", "XQS4", "XQS5", "XQS6", "XRKS"))
 summing = units(PRE, ("XQKA", "XQTA1", "XQTA2", "XDKA", "XQCA", "XQCB", "XDKB", "XQTB2", "XQTB1", "XQKB"))
 
 
@@ -149,7 +149,8 @@ def load_row(first, second):
 # Each group sits beside or next to the groups that it wires to: the tail
 # sinks under the input pairs, the level-2 followers beside the signal pair,
 # and above it the cascodes, the transimpedance pair and the loads, all
-# centred on the summing nodes. The latch follows.
+# centred on the summing nodes. The latch follows, with each keep-alive
+# resistor beside the emitter nodes that it joins.
 FLOOR = [
     tail_rsil,
     tail_rppd,

@@ -33,6 +33,11 @@ XQM3     mnd      fmp      mhold    VSS      npn13G2 Nx=1 selft=0
 XQM4     mpd      fmn      mhold    VSS      npn13G2 Nx=1 selft=0
 XQM5     mdata    CKP      mtail    VSS      npn13G2 Nx=1 selft=0
 XQM6     mhold    CKN      mtail    VSS      npn13G2 Nx=1 selft=0
+* Keep-alive between the two emitter nodes. The pair that the clock turns
+* off takes VT ln(Ion/Ik) across it from the tail, 6 to 28 uA over the
+* corners, so none of its transistors drops under 0.3 V of Vbe at an
+* operating point. It needs no sink of its own and no headroom.
+XRKM     mdata    mhold    VSS      rppd w=0.5u l=9.5u b=0    ; 5 kohm
 XQTM1    mtail    VBS      etm1     VSS      npn13G2 Nx=3 selft=0  ; 3 sink units, 300 uA
 XRTM1    etm1     VSS      VSS      rppd w=3u l=1.7u b=0  ; 168 ohm, 50 mV
 XQTM4    mtail    VBS      etm4     VSS      npn13G2 Nx=3 selft=0
@@ -45,8 +50,8 @@ XQFMN    VCC      mn       fmn      VSS      npn13G2 Nx=1 selft=0
 * tracks the follower above it, and rppd spreads far less than rsil.
 XDSMP    fmp      fmp      fmpd     VSS      npn13G2 Nx=1 selft=0
 XDSMN    fmn      fmn      fmnd     VSS      npn13G2 Nx=1 selft=0
-XRSMP    fmpd     fmps     VSS      rppd w=1u l=6.52u b=0     ; 1.73 kohm, sink Vce 0.27 to 1.35 V
-XRSMN    fmnd     fmns     VSS      rppd w=1u l=6.52u b=0
+XRSMP    fmpd     fmps     VSS      rppd w=1u l=5.4u b=0      ; 1.47 kohm, sink Vce 0.3 to 1.2 V
+XRSMN    fmnd     fmns     VSS      rppd w=1u l=5.4u b=0
 XQFMP1   fmps     VBS      efmp1    VSS      npn13G2 Nx=3 selft=0  ; 3 sink units, 300 uA
 XRFMP1   efmp1    VSS      VSS      rppd w=3u l=1.7u b=0  ; 168 ohm, 50 mV
 XQFMN1   fmns     VBS      efmn1    VSS      npn13G2 Nx=3 selft=0  ; 3 sink units, 300 uA
@@ -58,14 +63,16 @@ XRSP     stop     sp       VSS      rppd w=1u l=1.67u b=0     ; 500 ohm, 0.3 V s
 XRSN     stop     sn       VSS      rppd w=1u l=1.67u b=0
 XDSP     sp       sp       spd      VSS      npn13G2 Nx=4 selft=0     ; data pair Vbc under 0.4 V
 XDSN     sn       sn       snd      VSS      npn13G2 Nx=4 selft=0
-XCSP     sp       VCC      cap_cmim w=3.6u l=3.6u          ; 20 fF, as in the master
-XCSN     sn       VCC      cap_cmim w=3.6u l=3.6u
+* No filter capacitors on the slave loads. With the keep-alive its data pair
+* stays under 0.4 V of forward Vbc without them, and 20 fF a side cost some
+* 45 ps of regeneration at ss, 3.135 V and 85 C.
 XQS1     snd      fmp      sdata    VSS      npn13G2 Nx=1 selft=0
 XQS2     spd      fmn      sdata    VSS      npn13G2 Nx=1 selft=0
 XQS3     snd      OUTP     shold    VSS      npn13G2 Nx=1 selft=0
 XQS4     spd      OUTN     shold    VSS      npn13G2 Nx=1 selft=0
 XQS5     sdata    CKN      stail    VSS      npn13G2 Nx=1 selft=0
 XQS6     shold    CKP      stail    VSS      npn13G2 Nx=1 selft=0
+XRKS     sdata    shold    VSS      rppd w=0.5u l=9.5u b=0    ; 5 kohm keep-alive
 XQTS1    stail    VBS      ets1     VSS      npn13G2 Nx=3 selft=0  ; 3 sink units, 300 uA
 XRTS1    ets1     VSS      VSS      rppd w=3u l=1.7u b=0  ; 168 ohm, 50 mV
 XQTS4    stail    VBS      ets4     VSS      npn13G2 Nx=3 selft=0
