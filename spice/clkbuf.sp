@@ -20,8 +20,8 @@ XRFP FE FP VSS rppd w=1u l=1.7u b=0                     ; 505 ohm, 0.15 V at 300
 XRFN GE FN VSS rppd w=1u l=1.7u b=0
 XCFP FE FP cap_cmim w=7u l=7u                           ; 75 fF
 XCFN GE FN cap_cmim w=7u l=7u
-XRIP FP FPD VSS rppd w=1u l=6.6u b=0                    ; 1.78 kohm, 0.53 V
-XRIN FN FND VSS rppd w=1u l=6.6u b=0
+XRIP FP FPD VSS rppd w=1u l=5.9u b=0                    ; 1.6 kohm, sink Vce 0.3 V when slow and cold
+XRIN FN FND VSS rppd w=1u l=5.9u b=0
 XDIP FPD FPD FPS VSS npn13G2 Nx=3 selft=0                       ; 0.1 mA per unit
 XDIN FND FND FNS VSS npn13G2 Nx=3 selft=0
 XQIP1 FPS VBS EIP VSS npn13G2 Nx=1 selft=0 m=3                  ; 3 sink units
@@ -33,8 +33,10 @@ XRIN1 EIN VSS VSS rppd w=1u l=1.7u b=0 m=3
 * Load diode drops the collector rail by one Vbe, so the spine followers land
 * near VCC - 1.9 V.
 XQTOP VCC VCC TOP VSS npn13G2 Nx=4 selft=0                      ; 0.85 V at 2 mA
-XRLP TOP CBP VSS rppd w=1.2u l=0.5u b=0                 ; 0.3 V swing at 2 mA
-XRLN TOP CBN VSS rppd w=1.2u l=0.5u b=0
+* 0.2 V a side still steers all but 0.5% of each latch tail at 85 C, and
+* lifts the clock crossing, so the master tail sinks keep their Vce cold.
+XRLP TOP CBP VSS rppd w=2u l=0.5u b=0                   ; 100 ohm, 0.2 V swing at 2 mA
+XRLN TOP CBN VSS rppd w=2u l=0.5u b=0
 XQDP CBN FP TAIL VSS npn13G2 Nx=2 selft=0               ; 1 mA per unit when on
 XQDN CBP FN TAIL VSS npn13G2 Nx=2 selft=0
 
@@ -87,6 +89,9 @@ XQA3 AN AP EAH VSS npn13G2 Nx=1 selft=0
 XQA4 AP AN EAH VSS npn13G2 Nx=1 selft=0
 XQA5 EAT CBN TA VSS npn13G2 Nx=1 selft=0
 XQA6 EAH CBP TA VSS npn13G2 Nx=1 selft=0
+* Keep-alive between the emitter nodes, about 20 uA into the pair that the
+* clock turns off, so that none of its transistors sits under 0.3 V of Vbe.
+XRKA EAT EAH VSS rppd w=1u l=15u b=0                    ; 3.9 kohm
 XDTA TA TA TAS VSS npn13G2 Nx=2 selft=0                         ; level shift
 XQTA1 TAS VBS ETA1 VSS npn13G2 Nx=1 selft=0 m=2                 ; 4 sink units in two groups
 XRTA1 ETA1 VSS VSS rppd w=1u l=1.7u b=0 m=2
@@ -104,6 +109,7 @@ XQB3 BN BP EBH VSS npn13G2 Nx=1 selft=0
 XQB4 BP BN EBH VSS npn13G2 Nx=1 selft=0
 XQB5 EBT CBP TB VSS npn13G2 Nx=1 selft=0
 XQB6 EBH CBN TB VSS npn13G2 Nx=1 selft=0
+XRKB EBT EBH VSS rppd w=1u l=15u b=0                    ; 3.9 kohm keep-alive
 XDTB TB TB TBS VSS npn13G2 Nx=2 selft=0
 XQTB1 TBS VBS ETB1 VSS npn13G2 Nx=1 selft=0 m=2
 XRTB1 ETB1 VSS VSS rppd w=1u l=1.7u b=0 m=2
@@ -113,8 +119,8 @@ XRTB2 ETB2 VSS VSS rppd w=1u l=1.7u b=0 m=2
 * ------------------------------------------------------------ lane clock followers
 XQLP VCC BP LCKP VSS npn13G2 Nx=1 selft=0                       ; 300 uA into one ecl2cmos and 50 fF
 XQLN VCC BN LCKN VSS npn13G2 Nx=1 selft=0
-XRLP1 LCKP LCKPD VSS rppd w=1u l=6.6u b=0              ; 1.78 kohm, 0.53 V
-XRLN1 LCKN LCKND VSS rppd w=1u l=6.6u b=0
+XRLP1 LCKP LCKPD VSS rppd w=1u l=5.3u b=0              ; 1.44 kohm, sink Vce 0.3 V when slow and cold
+XRLN1 LCKN LCKND VSS rppd w=1u l=5.3u b=0
 XDLP LCKPD LCKPD LCKPS VSS npn13G2 Nx=3 selft=0
 XDLN LCKND LCKND LCKNS VSS npn13G2 Nx=3 selft=0
 XQLP1 LCKPS VBS ELP VSS npn13G2 Nx=1 selft=0 m=3
