@@ -658,13 +658,15 @@ def post_thresholds(folder):
 
 
 def post_regen(folder):
-    """Outer slice (the row) and centre slice, each after the opposite decision."""
-    table = read_table(folder / "regen.txt", 4)
-    time, clock = table[:, 0], table[:, 1]
-    outer = t90(time, clock, table[:, 2], opposite=True)
-    centre = t90(time, clock, table[:, 3], opposite=True)
-    print(f"t90_ps = {outer * 1e12:.1f}")
+    """Outer and centre slice, each after the opposite decision and timed from
+    its own clock on the spine. The row takes the slower of the two."""
+    table = read_table(folder / "regen.txt", 5)
+    time = table[:, 0]
+    outer = t90(time, table[:, 1], table[:, 2], opposite=True)
+    centre = t90(time, table[:, 3], table[:, 4], opposite=True)
+    print(f"t90_outer_ps = {outer * 1e12:.1f}")
     print(f"t90_centre_ps = {centre * 1e12:.1f}")
+    print(f"t90_ps = {max(outer, centre) * 1e12:.1f}")
 
 
 def post_preamp(folder):

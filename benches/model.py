@@ -187,14 +187,14 @@ def joined_sweep(up, down):
 
 def regen_deck(header, netlist, overdrive, name):
     return derive(ROOT / "benches" / "regen.sp", header, netlist, control(
-        "save ckp ckn out3p out3n xs3.l2p xs3.l2n",
+        "save ckp3 ckn3 out3p out3n xs3.l2p xs3.l2n",
         "tran 1p 2.25n 1.70n 1p",
         "meas tran inp3 find v(xs3.l2p) at=1.74n",
         "meas tran inn3 find v(xs3.l2n) at=1.74n",
         "let overdrive_mv = (inp3 - inn3) * 1e3",
         "echo \"overdrive_mv = $&overdrive_mv\"",
         "linearize",
-        "let vclk = v(ckp) - v(ckn)",
+        "let vclk = v(ckp3) - v(ckn3)",
         "let vout = v(out3p) - v(out3n)",
         "set wr_singlescale",
         f"wrdata {name} vclk vout"),

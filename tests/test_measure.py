@@ -287,26 +287,49 @@ class Regeneration(unittest.TestCase):
                 status = measure.main(["measure.py", "regen"])
         return status, out.getvalue()
 
-    def test_post_outer_and_centre(self):
-        time, clock, outer, _ = self.wave(-1.0)
-        centre_time, _, centre, _ = self.wave()
-        slow = np.where(time < 100e-12, 0.4, -0.4 * (1 - 2 * np.exp(-(time - 100e-12) / 30e-12)))
-        rows = "".join(f" {t:.6e} {c:.6e} {o:.6e} {m:.6e}\n" for t, c, o, m in zip(time, clock, slow, centre))
-        status, out = self.post(rows)
-        self.assertEqual(status, 0)
-        figures = dict(line.split(" = ") for line in out.splitlines())
-        self.assertAlmostEqual(float(figures["t90_ps"]), 30 * math.log(20), delta=0.5)
-        self.assertAlmostEqual(float(figures["t90_centre_ps"]), 20 * math.log(20), delta=0.5)
+    def rows(self, outer_tau, centre_tau, centre_delay=0.0):
+        time = np.arange(0, 500e-12, 0.5e-12)
+        outer_clock = np.where(time < 100e-12, 0.3, -0.3)
+        centre_clock = np.where(time < 100e-12 + centre_delay, 0.3, -0.3)
+        outer = np.where(time < 100e-12, 0.4, -0.4 * (1 - 2 * np.exp(-(time - 100e-12) / outer_tau)))
+        start = 100e-12 + centre_delay
+        centre = np.where(time < start, -0.4, 0.4 * (1 - 2 * np.exp(-(time - start) / centre_tau)))
+        return "".join(f" {t:.6e} {a:.6e} {b:.6e} {c:.6e} {d:.6e}\n"
+                       for t, a, b, c, d in zip(time, outer_clock, outer, centre_clock, centre))
 
-    def test_post_three_columns_fails(self):
+    def figures(self, text):
+        status, out = self.post(text)
+        self.assertEqual(status, 0)
+        return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+    def test_post_outer_slower(self):
+        figures = self.figures(self.rows(30e-12, 20e-12))
+        self.assertAlmostEqual(figures["t90_outer_ps"], 30 * math.log(20), delta=0.5)
+        self.assertAlmostEqual(figures["t90_centre_ps"], 20 * math.log(20), delta=0.5)
+        self.assertAlmostEqual(figures["t90_ps"], 30 * math.log(20), delta=0.5)
+
+    def test_post_centre_slower(self):
+        figures = self.figures(self.rows(20e-12, 30e-12))
+        self.assertAlmostEqual(figures["t90_outer_ps"], 20 * math.log(20), delta=0.5)
+        self.assertAlmostEqual(figures["t90_centre_ps"], 30 * math.log(20), delta=0.5)
+        self.assertAlmostEqual(figures["t90_ps"], 30 * math.log(20), delta=0.5)
+
+    def test_post_each_slice_on_its_own_clock(self):
+        # The centre clock falls 10 ps late and the centre output follows it,
+        # so timed from its own edge the centre slice is the faster one.
+        figures = self.figures(self.rows(25e-12, 20e-12, centre_delay=10e-12))
+        self.assertAlmostEqual(figures["t90_centre_ps"], 20 * math.log(20), delta=0.5)
+        self.assertAlmostEqual(figures["t90_ps"], 25 * math.log(20), delta=0.5)
+
+    def test_post_four_columns_fails(self):
         time, clock, output, _ = self.wave()
-        rows = "".join(f" {t:.6e} {c:.6e} {o:.6e}\n" for t, c, o in zip(time, clock, output))
+        rows = "".join(f" {t:.6e} {c:.6e} {o:.6e} {o:.6e}\n" for t, c, o in zip(time, clock, output))
         status, out = self.post(rows)
         self.assertEqual(status, 1)
         self.assertNotIn("t90_ps", out)
 
     def test_post_missing_or_garbled_fails(self):
-        for text in (None, " 0 1 2 3\n 1e-12 x 2 3\n"):
+        for text in (None, " 0 1 2 3 4\n 1e-12 x 2 3 4\n"):
             status, out = self.post(text)
             self.assertEqual(status, 1)
             self.assertNotIn("t90", out)
