@@ -400,3 +400,38 @@ of a fix that a row holds are those of the sign-off run named in the README.
      - The flow maps with ABC_AREA = 1, and MATCH_CELL_FOOTPRINT = 0 lets
        the resizer use stronger cells. Setup slack is +0.0121 ns at slow in
        the sign-off run of commit 1e77c64.
+   * - latch, clkbuf
+     - Each clock pair steered its whole tail, so the pair it turned off had
+       a floating emitter node. At the stress bench's first point (ss,
+       3.135 V, -40 C) the off hold and data transistors of every latch sat
+       at 0.240 V of Vbe, where a lone npn13G2 reaches no direct operating
+       point in ngspice.
+     - An rppd between the data-pair and hold-pair emitter nodes of each
+       latch (5 kohm) and of each divider latch (3.9 kohm). The off pair takes
+       VT ln(Ion/Ik) across it, 6 to 28 uA, with no sink of its own. The
+       least latch or clock-buffer Vbe at an operating point is now 0.40 V
+       (stress, ff, 3.465 V, 85 C, latch attempts record of 2026-12-23).
+   * - latch
+     - Regeneration took 150.9 ps on the centre slice at ss, 3.135 V and
+       85 C (152.1 ps on the clock spine), because the slave's 500 ohm loads
+       carried 20 fF capacitors besides some 19 fF of extracted wire.
+     - The slave capacitors were removed after its data pair's forward Vbc
+       was checked (0.359 V at most in the stress bench, ss, -40 C). The worse
+       slice now takes 105.9 ps there (extracted slice).
+   * - clkbuf
+     - sink_vce_cold gave 0.230 V in the lane-clock follower sinks. With
+       those lifted, the master tail sinks set 0.235 V at each clock
+       crossing, then the master follower sinks 0.227 V and the clock input
+       follower sinks 0.259 V.
+     - Lane-clock follower shift 1.44 kohm (from 1.78), CML driver swing
+       0.2 V a side (from 0.3), which lifts the crossing, master follower
+       shift 1.47 kohm (from 1.73) and clock input follower shift 1.6 kohm
+       (from 1.78). The row reads 0.275 V, set by the master tails.
+   * - regen bench
+     - The row read the outer slice alone though the centre slice was the
+       slower one at slow, and the two slices were clocked by the clock
+       buffer with no spine.
+     - Both slices hang on the converter's clock spine with the other five
+       slices as loads, each timed from its own clock, and the row reads the
+       slower. The seven slices took 524 s of CPU at tt with the sparse
+       solver, so the bench uses KLU (133 s).

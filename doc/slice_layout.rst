@@ -21,7 +21,7 @@ simulates.
 .. image:: slice_layout.png
    :width: 30%
 
-The cell measures 120.1 x 399.2 um (47,947 um2). It contains the schematic's
+The cell measures 120.1 x 399.9 um (48,030 um2). It contains the schematic's
 313 devices, 14 dummy resistors and a substrate tap (ptap1 on VSS) at the left
 end of each of its 21 rows.
 
@@ -96,13 +96,15 @@ to, and the rows are centred on one axis. The table lists the rows.
      - Other preamp transistors and resistors
      - Packed
    * - 15
-     - Master and slave data, hold and clock transistors
-     - Data and hold pairs share one centroid in each latch
+     - Master and slave data, hold and clock transistors, keep-alive
+       resistors
+     - Data and hold pairs share one centroid in each latch, and each
+       keep-alive resistor sits beside its latch's clock pair
    * - 16 to 19
      - Other latch transistors and resistors, latch loads
      - Loads interdigitated with dummies
    * - 20
-     - Latch load capacitors (cap_cmim 3.6 x 3.6 um, 20 fF)
+     - Master load capacitors (cap_cmim 3.6 x 3.6 um, 20 fF)
      - Top plate led out on TopMetal1
 
 Common centroid is exact for the eight-unit input pairs, whose units
@@ -264,9 +266,12 @@ the same rows at every corner from the sign-off run on the extraction.
 Both converter runs fell back to gmin stepping twice at the operating point
 (op_convert, pending). The extracted wiring slows the latch most. With the
 capacitance of the latch nets removed from a copy of the extraction
-(``-D pex=`` naming the copy), the regeneration bench gives 57.7 ps at tt,
-and 76.1 ps with only that of the slave load nodes removed. The same bench on the extraction gives 126.6 ps at slow and 119.3 ps
-at fast (``--corner slow`` and ``--corner fast``).
+(``-D pex=`` naming the copy), the regeneration bench gave 57.7 ps at tt,
+and 76.1 ps with only that of the slave load nodes removed, against 126.6 ps
+at slow and 119.3 ps at fast on the whole extraction. Those figures predate
+the slave without load capacitors. The regeneration bench on the clock spine
+now gives 87.5 ps at tt, 90.6 ps at slow and 87.8 ps at fast on the slower
+slice (extracted slice, latch attempts record of 2026-12-23 under runs/).
 
 Two benches that probe inner nets of the slice were checked on the
 extraction as well. The headroom bench gives a tail current ratio of 1.0057
