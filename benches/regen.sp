@@ -87,6 +87,7 @@ b0n src0n 0 v = {cm} - 0.5*(v(tm3,tp3)/{gain} - {over/gain} + ({full} - v(tm3,tp
 rin0p src0p in0p 50
 rin0n src0n in0n 50
 xs0   in0p in0n tm3 tp3 ckp0 ckn0 out0p out0n vbq vbs vcc 0 slice
+* bit-line wire and ECL to CMOS, as in the converter
 xcb0p out0p 0 cparasitic c=20f
 xcb0n out0n 0 cparasitic c=20f
 xe0   out0p out0n bit0 vbs vcc vdd 0 ecl2cmos
