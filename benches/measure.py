@@ -384,6 +384,68 @@ def phase_margin(frequency, loop):
     return min(margins)
 
 
+# ---------------------------------------------------------------- overload
+
+# Slice 0 crosses its threshold falling after the positive peak (328 mV past
+# it at -1 dBFS) and rising after the negative peak (28 mV past it). The
+# first crossings after the start are left out, while the clamp's servo and
+# the masters settle.
+OVERLOAD_SLICES = 7
+OVERLOAD_SETTLE = 1.5e-9
+
+
+def summing_swing(nodes):
+    """Largest excursion of a summing node from its slice's balance level,
+    and the slice. nodes holds one (suma, sumb) pair of waveforms a slice.
+    The balance level is the mean common mode (suma + sumb) / 2 of that
+    slice over the record, which is each node's level at balance and stays
+    nearly constant in overload, whatever the duty of the overload."""
+    worst = None
+    for number, (first, second) in enumerate(nodes):
+        balance = float(np.mean((np.asarray(first) + np.asarray(second)) / 2))
+        excursion = float(max(np.max(np.abs(first - balance)), np.max(np.abs(second - balance))))
+        if worst is None or excursion > worst[0]:
+            worst = (excursion, number)
+    if worst is None:
+        raise MeasureError("no summing node was given")
+    return worst
+
+
+def crossing_delays(time, source, output, rising, after=0.0):
+    """Delay from each crossing of zero by source in the given direction, at
+    or after `after`, to the next crossing of output in the same direction.
+    The output must cross before the source crosses zero again."""
+    ins = crossings(time, source, 0.0, rising)
+    ins = ins[ins >= after]
+    every = np.sort(np.concatenate([crossings(time, source, 0.0, True), crossings(time, source, 0.0, False)]))
+    outs = crossings(time, output, 0.0, rising)
+    delays = []
+    for moment in ins:
+        later = outs[outs > moment]
+        if len(later) == 0:
+            if moment < time[-1] - 0.2e-9:
+                raise MeasureError(f"the output never follows the crossing at {moment * 1e12:.1f} ps")
+            continue
+        following = every[every > moment]
+        if len(following) and later[0] > following[0]:
+            raise MeasureError(f"the output misses the crossing at {moment * 1e12:.1f} ps")
+        delays.append(later[0] - moment)
+    if not delays:
+        raise MeasureError("no complete crossing after the settling time")
+    return np.array(delays)
+
+
+def overload_delays(time, source_outer, output_outer, source_centre, output_centre, after=OVERLOAD_SETTLE):
+    """Mean crossing delays: the outer slice after its deep overdrive (falling)
+    and after its shallow one (rising), and the centre slice in each direction."""
+    return {
+        "deep": float(np.mean(crossing_delays(time, source_outer, output_outer, False, after))),
+        "shallow": float(np.mean(crossing_delays(time, source_outer, output_outer, True, after))),
+        "centre_rise": float(np.mean(crossing_delays(time, source_centre, output_centre, True, after))),
+        "centre_fall": float(np.mean(crossing_delays(time, source_centre, output_centre, False, after))),
+    }
+
+
 # ---------------------------------------------------------------- netlist and stress
 
 def _logical_lines(text):
@@ -672,6 +734,28 @@ def post_preamp(folder):
     print(f"pm_deg = {phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]):.1f}")
 
 
+def post_overload(folder):
+    """Columns: time, then for each slice suma, sumb, the preamp input less the
+    slice's reference difference, and the master output difference."""
+    table = read_table(folder / "overload.txt", 1 + 4 * OVERLOAD_SLICES)
+    time = table[:, 0]
+    slices = [table[:, 1 + 4 * k:5 + 4 * k].T for k in range(OVERLOAD_SLICES)]
+    window = time >= OVERLOAD_SETTLE
+    if np.count_nonzero(window) < 2 or time[-1] - OVERLOAD_SETTLE < 1 / 968.75e6:
+        raise MeasureError("the record holds less than one input period after the settling time")
+    swing, number = summing_swing([(nodes[0][window], nodes[1][window]) for nodes in slices])
+    print(f"swing_max_v = {swing:.4f}")
+    print(f"largest summing-node swing: slice {number}")
+    outer, centre = slices[0], slices[3]
+    delays = overload_delays(time, outer[2], outer[3], centre[2], centre[3])
+    print(f"delay_deep_ps = {delays['deep'] * 1e12:.1f}")
+    print(f"delay_shallow_ps = {delays['shallow'] * 1e12:.1f}")
+    print(f"delay_centre_rise_ps = {delays['centre_rise'] * 1e12:.1f}")
+    print(f"delay_centre_fall_ps = {delays['centre_fall'] * 1e12:.1f}")
+    spread = max(delays.values()) - min(delays.values())
+    print(f"delay_spread_ps = {spread * 1e12:.1f}")
+
+
 def _transistors(folder):
     texts = [(folder / name).read_text(errors="replace") for name in ("cells.spice", "run.sp") if (folder / name).is_file()]
     if len(texts) != 2:
@@ -713,7 +797,7 @@ def save_commands(folder):
 
 
 POSTS = {"convert": post_convert, "tree": post_tree, "thresholds": post_thresholds,
-         "regen": post_regen, "preamp": post_preamp, "stress": post_stress}
+         "regen": post_regen, "preamp": post_preamp, "stress": post_stress, "overload": post_overload}
 
 
 def main(argv):

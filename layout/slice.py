@@ -135,7 +135,7 @@ loads_a = [f"{PRE}XRLA{string}{unit}" for string in range(1, 5) for unit in rang
 loads_b = [f"{PRE}XRLB{string}{unit}" for string in range(1, 5) for unit in range(1, 5)]
 quads = units(LAT, ("XQM3", "XQM1", "XQM2", "XQM4", "XQM5", "XQM6",
                     "XQS3", "XQS1", "XQS2", "XQS4", "XQS5", "XQS6"))
-summing = units(PRE, ("XQKA", "XQTA1", "XQTA2", "XDKA", "XQCA", "XQCB", "XDKB", "XQTB2", "XQTB1", "XQKB"))
+summing = units(PRE, ("XQKA", "XQTA1", "XQTA2", "XDUA", "XQDA", "XQCA", "XQCB", "XQDB", "XDUB", "XQTB2", "XQTB1", "XQKB"))
 
 
 def load_row(first, second):

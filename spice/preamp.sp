@@ -237,12 +237,58 @@ XRLB43   loadb42  loadb43  VSS      rppd w=1u l=4.37u b=0
 XRLB44   loadb43  sumb     VSS      rppd w=1u l=4.37u b=0
 
 * ---------------------------------------------------------------- summing clamp
-* Past about 50 mV of overdrive the feedback returns only its swing over Rf,
-* so the diodes take the rest of the pair current and hold the summing nodes
-* within one Vbe of each other. Nx=1 keeps their zero-bias capacitance off
-* the summing nodes.
-XDKA     suma     suma     sumb     VSS      npn13G2 Nx=1 selft=0
-XDKB     sumb     sumb     suma     VSS      npn13G2 Nx=1 selft=0
+* A follower catches each summing node on the way down and a diode into
+* catchlo catches it on the way up, so the nodes stay within about 0.15 V of
+* balance in overload. At balance every catch keeps about 4 uA, set by the
+* diode stack catchhi - catchmid - catchlo, whose middle the servo holds at
+* the summing nodes' common mode. That common mode stays put in overload,
+* because cola + colb is constant, so the keep-alive follows corners and
+* temperature through ratios alone. 4 uA costs about 1 dB of gain.
+XQDA     VCC      catchhi  suma     VSS      npn13G2 Nx=1 selft=0
+XQDB     VCC      catchhi  sumb     VSS      npn13G2 Nx=1 selft=0
+XDUA     suma     suma     catchlo  VSS      npn13G2 Nx=1 selft=0
+XDUB     sumb     sumb     catchlo  VSS      npn13G2 Nx=1 selft=0
+
+* common mode, 15 kohm a side
+XRMA1    suma     avga1    VSS      rppd w=1u l=14.5u b=0         ; 3.75 kohm unit
+XRMA2    avga1    avga2    VSS      rppd w=1u l=14.5u b=0
+XRMA3    avga2    avga3    VSS      rppd w=1u l=14.5u b=0
+XRMA4    avga3    sumcm    VSS      rppd w=1u l=14.5u b=0
+XRMB1    sumb     avgb1    VSS      rppd w=1u l=14.5u b=0
+XRMB2    avgb1    avgb2    VSS      rppd w=1u l=14.5u b=0
+XRMB3    avgb2    avgb3    VSS      rppd w=1u l=14.5u b=0
+XRMB4    avgb3    sumcm    VSS      rppd w=1u l=14.5u b=0
+
+* reference stack, 16 uA at tt in Nx=4 diodes
+XRCH1    VCC      hstk1    VSS      rppd w=1u l=13.9u b=0         ; 3.6 kohm unit, 0.28 V in all
+XRCH2    hstk1    hstk2    VSS      rppd w=1u l=13.9u b=0
+XRCH3    hstk2    hstk3    VSS      rppd w=1u l=13.9u b=0
+XRCH4    hstk3    hstk4    VSS      rppd w=1u l=13.9u b=0
+XRCH5    hstk4    catchhi  VSS      rppd w=1u l=13.9u b=0
+XDCH     catchhi  catchhi  catchmid VSS      npn13G2 Nx=4 selft=0
+XDCL     catchmid catchmid catchlo  VSS      npn13G2 Nx=4 selft=0
+
+* servo: catchmid against sumcm, driving the catchlo follower. The 1.5 kohm
+* emitter resistors bring the operating point to Newton iteration at fast,
+* where the bare pair failed every stepping method.
+XQVA     VCC      sumcm    servoa   VSS      npn13G2 Nx=1 selft=0
+XQVB     railb    catchmid servob   VSS      npn13G2 Nx=1 selft=0
+XREA     servoa   servot   VSS      rppd w=1u l=5.56u b=0     ; 1.5 kohm
+XREB     servob   servot   VSS      rppd w=1u l=5.56u b=0
+XRVB1    VCC      rbias1   VSS      rppd w=1u l=13.9u b=0         ; 3.6 kohm unit, half the tail
+XRVB2    rbias1   rbias2   VSS      rppd w=1u l=13.9u b=0
+XRVB3    rbias2   rbias3   VSS      rppd w=1u l=13.9u b=0
+XRVB4    rbias3   rbias4   VSS      rppd w=1u l=13.9u b=0
+XRVB5    rbias4   railb    VSS      rppd w=1u l=13.9u b=0
+XDVT     servot   servot   servod   VSS      npn13G2 Nx=4 selft=0     ; sink Vce 0.3 to 1.5 V
+XQVT     servod   VBQ      evt      VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
+XRVT     evt      VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
+
+* catchlo follower, sinking what the up catches inject
+XQRL     VCC      railb    catchlo  VSS      npn13G2 Nx=4 selft=0
+XDRL     catchlo  catchlo  raild    VSS      npn13G2 Nx=6 selft=0     ; sink Vce under 1.5 V
+XQRS     raild    VBQ      ers      VSS      npn13G2 Nx=6 selft=0     ; 6 sink units, 600 uA
+XRRS     ers      VSS      VSS      rppd w=6u l=1.7u b=0      ; 84 ohm, 50 mV
 
 * ---------------------------------------------------------------- transimpedance pair
 * The cascodes hold the pair collectors one Vbe below vtop, so a rising
@@ -268,14 +314,14 @@ XRTT9    ett9     VSS      VSS      rppd w=4u l=1.7u b=0
 * ---------------------------------------------------------------- feedback followers
 XQFP     VCC      tiap     OUTP     VSS      npn13G2 Nx=1 selft=0
 XQFN     VCC      tian     OUTN     VSS      npn13G2 Nx=1 selft=0
-XRFA1    RFP      fba1     VSS      rppd w=1u l=2.07u b=0     ; 600 ohm unit, Rf 2.4 kohm
-XRFA2    fba1     fba2     VSS      rppd w=1u l=2.07u b=0
-XRFA3    fba2     fba3     VSS      rppd w=1u l=2.07u b=0
-XRFA4    fba3     suma     VSS      rppd w=1u l=2.07u b=0
-XRFB1    RFN      fbb1     VSS      rppd w=1u l=2.07u b=0
-XRFB2    fbb1     fbb2     VSS      rppd w=1u l=2.07u b=0
-XRFB3    fbb2     fbb3     VSS      rppd w=1u l=2.07u b=0
-XRFB4    fbb3     sumb     VSS      rppd w=1u l=2.07u b=0
+XRFA1    RFP      fba1     VSS      rppd w=1u l=2.19u b=0     ; 650 ohm unit, Rf 2.6 kohm
+XRFA2    fba1     fba2     VSS      rppd w=1u l=2.19u b=0
+XRFA3    fba2     fba3     VSS      rppd w=1u l=2.19u b=0
+XRFA4    fba3     suma     VSS      rppd w=1u l=2.19u b=0
+XRFB1    RFN      fbb1     VSS      rppd w=1u l=2.19u b=0
+XRFB2    fbb1     fbb2     VSS      rppd w=1u l=2.19u b=0
+XRFB3    fbb2     fbb3     VSS      rppd w=1u l=2.19u b=0
+XRFB4    fbb3     sumb     VSS      rppd w=1u l=2.19u b=0
 XDSP     OUTP     OUTP     folpd    VSS      npn13G2 Nx=2 selft=0
 XDSN     OUTN     OUTN     folnd    VSS      npn13G2 Nx=2 selft=0
 XRSP     folpd    folp     VSS      rppd w=1u l=5.22u b=0     ; 1.4 kohm, sink Vce 0.3 to 1.3 V
