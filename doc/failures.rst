@@ -400,3 +400,38 @@ of a fix that a row holds are those of the sign-off run named in the README.
      - The flow maps with ABC_AREA = 1, and MATCH_CELL_FOOTPRINT = 0 lets
        the resizer use stronger cells. Setup slack is +0.0121 ns at slow in
        the sign-off run of commit 1e77c64.
+   * - preamp
+     - The zero-biased diode pair between the summing nodes needed about
+       0.8 V to conduct, so at -1 dBFS the summing nodes swung 0.45 V on the
+       centre slice and 0.8 V on the outer ones, and the crossing delay
+       grew with the overdrive (design review, R26).
+     - Forward-biased catches on each summing node (a follower from VCC
+       down, a diode into a followed rail up), about 4 uA each at balance,
+       with both lines referred to the summing nodes' common mode by a
+       servo. The overload bench gives 0.151 to 0.173 V of swing at the
+       three corners (slice overload attempts record of 2026-12-23 under
+       runs/).
+   * - preamp
+     - With the servo pair undegenerated, two slices with their latches at
+       fast fell through every stepping method into the transient operating
+       point, which did not finish. The same deck with an ideal servo
+       converged after dynamic gmin stepping.
+     - 1.5 kohm emitter resistors on the servo pair, which lower its loop
+       gain. The overload bench then converges at every corner.
+   * - preamp
+     - The catches cost the slice 1.5 dB of gain, and slice_gain fell to
+       11.86 dB at fast on the extraction.
+     - The averaging pair went from 10 to 15 kohm a side and Rf from 2.4 to
+       2.6 kohm, for 12.41 dB at fast. Rf at 2.8 kohm gave 13.08 dB but
+       0.8 ps more delay spread at tt (schematic).
+   * - slice layout
+     - The clamp's 10 to 18 kohm resistors, each drawn as one rppd up to
+       68 um long, set the height of their rows, and the slice grew to
+       62,565 um2 against the 60,000 um2 of slice_area.
+     - Each is a string of rppd units no longer than 14.5 um, which pack
+       with the other resistors. The slice measures 55,356 um2.
+   * - preamp
+     - With Rf back at 2.4 kohm beside the catches (third overload attempt),
+       the preamp bench's operating point at fast did not finish within
+       10 minutes.
+     - Rf stays at 2.6 kohm.

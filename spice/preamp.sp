@@ -250,7 +250,7 @@ XDUA     suma     suma     catchlo  VSS      npn13G2 Nx=1 selft=0
 XDUB     sumb     sumb     catchlo  VSS      npn13G2 Nx=1 selft=0
 
 * common mode, 15 kohm a side
-XRMA1    suma     avga1    VSS      rppd w=1u l=14.5u b=0         ; 3.75 kohm unit
+XRMA1    suma     avga1    VSS      rppd w=1u l=14.5u b=0     ; 3.75 kohm unit
 XRMA2    avga1    avga2    VSS      rppd w=1u l=14.5u b=0
 XRMA3    avga2    avga3    VSS      rppd w=1u l=14.5u b=0
 XRMA4    avga3    sumcm    VSS      rppd w=1u l=14.5u b=0
@@ -260,7 +260,7 @@ XRMB3    avgb2    avgb3    VSS      rppd w=1u l=14.5u b=0
 XRMB4    avgb3    sumcm    VSS      rppd w=1u l=14.5u b=0
 
 * reference stack, 16 uA at tt in Nx=4 diodes
-XRCH1    VCC      hstk1    VSS      rppd w=1u l=13.9u b=0         ; 3.6 kohm unit, 0.28 V in all
+XRCH1    VCC      hstk1    VSS      rppd w=1u l=13.9u b=0     ; 3.6 kohm unit, 0.28 V in all
 XRCH2    hstk1    hstk2    VSS      rppd w=1u l=13.9u b=0
 XRCH3    hstk2    hstk3    VSS      rppd w=1u l=13.9u b=0
 XRCH4    hstk3    hstk4    VSS      rppd w=1u l=13.9u b=0
@@ -275,7 +275,7 @@ XQVA     VCC      sumcm    servoa   VSS      npn13G2 Nx=1 selft=0
 XQVB     railb    catchmid servob   VSS      npn13G2 Nx=1 selft=0
 XREA     servoa   servot   VSS      rppd w=1u l=5.56u b=0     ; 1.5 kohm
 XREB     servob   servot   VSS      rppd w=1u l=5.56u b=0
-XRVB1    VCC      rbias1   VSS      rppd w=1u l=13.9u b=0         ; 3.6 kohm unit, half the tail
+XRVB1    VCC      rbias1   VSS      rppd w=1u l=13.9u b=0     ; 3.6 kohm unit, half the tail
 XRVB2    rbias1   rbias2   VSS      rppd w=1u l=13.9u b=0
 XRVB3    rbias2   rbias3   VSS      rppd w=1u l=13.9u b=0
 XRVB4    rbias3   rbias4   VSS      rppd w=1u l=13.9u b=0
