@@ -25,89 +25,53 @@ Vprobe   xbias.base vbq DC 0 AC 1
 Iprobe   0 xbias.base   DC 0 AC 0
 
 * ---------------------------------------------------------------- VB loads
-* Ten sink units in one device, for the 370 units on VBQ and 360 on VBS.
-.subckt sinkgroup c b
-XQ c b e 0 npn13G2 Nx=10 selft=0
-XR e 0 0   rppd w=10u l=1.7u b=0
-.ends sinkgroup
+* Each line carries the converter's own sinks, grouped by device size and
+* emitter resistor, as kit devices with m (sinks match nothing here).
+* Counted from spice/hubcat.sp and the blocks it instantiates, in sink
+* units (0.07 x 0.9 um emitters); a change of any sink there changes the
+* count of its group below.
+*
+*   VBQ   block     devices                  Nx   count   units
+*         tree_l1   XQSP1-3, XQSN1-3          10       6      60
+*         tree_l2   XQSP01-07, XQSN01-07       2   8 x 7     112
+*         preamp    XQTSP/TSN/TRN/TRP1-8       1  32 x 7     224
+*         preamp    XQBS                       1   1 x 7       7
+*         preamp    XQTT1/5/9, XQSKP1/SKN1     4   5 x 7     140
+*                                                  total     543
+*
+*   VBS   latch     XQTM1/4, XQFMP1/FMN1,      3   6 x 7     126
+*                   XQTS1/4
+*         latch     XQFSP1/3, XQFSN1/3         2   4 x 7      56
+*         clkbuf    every sink, m counted      1      80      80
+*         ecl2cmos  XQT1, XQT2, XQB            1   3 x 9      27
+*                                                  total     289
+*
+* The VBQ unit group holds one device fewer, because XQM below is its
+* seventh and the one measured.
+.param vbq_l1=6 vbq_l2=56 vbq_input=224 vbq_unit=7 vbq_quad=35
+.param vbs_triple=42 vbs_double=28 vbs_unit=107
 
 * load collectors at a typical sink Vce
 Vcol lcol 0 1.0
 
-XLQ00 lcol vbq sinkgroup
-XLQ01 lcol vbq sinkgroup
-XLQ02 lcol vbq sinkgroup
-XLQ03 lcol vbq sinkgroup
-XLQ04 lcol vbq sinkgroup
-XLQ05 lcol vbq sinkgroup
-XLQ06 lcol vbq sinkgroup
-XLQ07 lcol vbq sinkgroup
-XLQ08 lcol vbq sinkgroup
-XLQ09 lcol vbq sinkgroup
-XLQ10 lcol vbq sinkgroup
-XLQ11 lcol vbq sinkgroup
-XLQ12 lcol vbq sinkgroup
-XLQ13 lcol vbq sinkgroup
-XLQ14 lcol vbq sinkgroup
-XLQ15 lcol vbq sinkgroup
-XLQ16 lcol vbq sinkgroup
-XLQ17 lcol vbq sinkgroup
-XLQ18 lcol vbq sinkgroup
-XLQ19 lcol vbq sinkgroup
-XLQ20 lcol vbq sinkgroup
-XLQ21 lcol vbq sinkgroup
-XLQ22 lcol vbq sinkgroup
-XLQ23 lcol vbq sinkgroup
-XLQ24 lcol vbq sinkgroup
-XLQ25 lcol vbq sinkgroup
-XLQ26 lcol vbq sinkgroup
-XLQ27 lcol vbq sinkgroup
-XLQ28 lcol vbq sinkgroup
-XLQ29 lcol vbq sinkgroup
-XLQ30 lcol vbq sinkgroup
-XLQ31 lcol vbq sinkgroup
-XLQ32 lcol vbq sinkgroup
-XLQ33 lcol vbq sinkgroup
-XLQ34 lcol vbq sinkgroup
-XLQ35 lcol vbq sinkgroup
-XLQ36 lcol vbq sinkgroup
+XLQ10  lcol vbq eq10  0 npn13G2 Nx=10 selft=0 m={vbq_l1}
+XRQ10  eq10 0   0       rppd w=10u l=1.7u b=0  m={vbq_l1}
+XLQ2   lcol vbq eq2   0 npn13G2 Nx=2  selft=0 m={vbq_l2}
+XRQ2   eq2  0   0       rppd w=2u  l=1.7u b=0  m={vbq_l2}
+XLQIN  lcol vbq eqin  0 npn13G2 Nx=1  selft=0 m={vbq_input}
+XRQIN  eqin sqin 0      rppd w=1u  l=3.66u b=0 m={vbq_input}
+XRQINS sqin 0   0       rsil w=1u  l=49.9u b=0 m={vbq_input}
+XLQ1   lcol vbq eq1   0 npn13G2 Nx=1  selft=0 m={vbq_unit-1}
+XRQ1   eq1  0   0       rppd w=1u  l=1.7u b=0  m={vbq_unit-1}
+XLQ4   lcol vbq eq4   0 npn13G2 Nx=4  selft=0 m={vbq_quad}
+XRQ4   eq4  0   0       rppd w=4u  l=1.7u b=0  m={vbq_quad}
 
-XLS00 lcol vbs sinkgroup
-XLS01 lcol vbs sinkgroup
-XLS02 lcol vbs sinkgroup
-XLS03 lcol vbs sinkgroup
-XLS04 lcol vbs sinkgroup
-XLS05 lcol vbs sinkgroup
-XLS06 lcol vbs sinkgroup
-XLS07 lcol vbs sinkgroup
-XLS08 lcol vbs sinkgroup
-XLS09 lcol vbs sinkgroup
-XLS10 lcol vbs sinkgroup
-XLS11 lcol vbs sinkgroup
-XLS12 lcol vbs sinkgroup
-XLS13 lcol vbs sinkgroup
-XLS14 lcol vbs sinkgroup
-XLS15 lcol vbs sinkgroup
-XLS16 lcol vbs sinkgroup
-XLS17 lcol vbs sinkgroup
-XLS18 lcol vbs sinkgroup
-XLS19 lcol vbs sinkgroup
-XLS20 lcol vbs sinkgroup
-XLS21 lcol vbs sinkgroup
-XLS22 lcol vbs sinkgroup
-XLS23 lcol vbs sinkgroup
-XLS24 lcol vbs sinkgroup
-XLS25 lcol vbs sinkgroup
-XLS26 lcol vbs sinkgroup
-XLS27 lcol vbs sinkgroup
-XLS28 lcol vbs sinkgroup
-XLS29 lcol vbs sinkgroup
-XLS30 lcol vbs sinkgroup
-XLS31 lcol vbs sinkgroup
-XLS32 lcol vbs sinkgroup
-XLS33 lcol vbs sinkgroup
-XLS34 lcol vbs sinkgroup
-XLS35 lcol vbs sinkgroup
+XLS3   lcol vbs es3   0 npn13G2 Nx=3  selft=0 m={vbs_triple}
+XRS3   es3  0   0       rppd w=3u  l=1.7u b=0  m={vbs_triple}
+XLS2   lcol vbs es2   0 npn13G2 Nx=2  selft=0 m={vbs_double}
+XRS2   es2  0   0       rppd w=2u  l=1.7u b=0  m={vbs_double}
+XLS1   lcol vbs es1   0 npn13G2 Nx=1  selft=0 m={vbs_unit}
+XRS1   es1  0   0       rppd w=1u  l=1.7u b=0  m={vbs_unit}
 
 * measured VBQ sink unit
 XQM lcol vbq em 0 npn13G2 Nx=1 selft=0
