@@ -44,12 +44,16 @@ XCBN  CN    FN               cap_cmim w=11u l=11u
 * ------------------------------------------------------------ output mirrors
 * OUT is driven by current directly: pulled down four times the INP-side
 * current and pulled up six times the INN-side current through XMPD.
+* The falling edge waits for PD to rise and release XMPO, which still
+* carries about 0.6 mA 100 ps after the input crossing at fast. The PMOS
+* pair is sized at 4 and 8 um, so that PD carries less gate and Miller
+* load; below that the high level falls under 0.9 VDD at slow.
 XMDP  FP    FP    VSS   VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMDN  FN    FN    VSS   VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMNO  OUT   FP    VSS   VSS  sg13_lv_nmos w=4.7u l=0.13u ng=1 as=1.6p  ad=1.6p  ps=10.1u pd=10.1u    ; 1 mA into 25 fF
 XMNP  PD    FN    VSS   VSS  sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-XMPD  PD    PD    VDD   VDD  sg13_lv_pmos w=6u   l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u    ; XMNP out of triode at 1.08 V, ss
-XMPO  OUT   PD    VDD   VDD  sg13_lv_pmos w=12u  l=0.13u ng=2 as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XMPD  PD    PD    VDD   VDD  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; PD load, see above
+XMPO  OUT   PD    VDD   VDD  sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * ------------------------------------------------------------ operating point
 * Newton iteration from zero does not find the hv PMOS diode stack, so the
