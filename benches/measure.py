@@ -36,11 +36,12 @@ class MeasureError(Exception):
 
 # ---------------------------------------------------------------- input files
 
-def read_table(path, columns=None):
+def read_table(path, columns=None, falling=False):
     """Numeric columns written by ngspice's wrdata, with or without a header line.
 
     Repeated scale columns (wrdata without wr_singlescale) are dropped. Returns
-    an array with one column for each vector, the scale first.
+    an array with one column for each vector, the scale first. The scale must
+    rise strictly, or fall strictly where falling is set (a downward sweep).
     """
     path = Path(path)
     if not path.is_file():
@@ -68,8 +69,9 @@ def read_table(path, columns=None):
         table = np.column_stack([table[:, 0]] + [table[:, k] for k in range(1, table.shape[1], 2)])
     if columns is not None and table.shape[1] != columns:
         raise MeasureError(f"{path} has {table.shape[1]} columns, {columns} expected")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: the scale does not rise strictly")
+    steps = -np.diff(table[:, 0]) if falling else np.diff(table[:, 0])
+    if np.any(steps <= 0):
+        raise MeasureError(f"{path}: the scale does not {'fall' if falling else 'rise'} strictly")
     return table
 
 
@@ -277,6 +279,36 @@ def dc_thresholds(vid, outputs):
             raise MeasureError(f"comparator {number} falls as the input rises, so its polarity is inverted")
         found.append(up[0])
     return np.array(found)
+
+
+# Source half difference at either end of the threshold sweep, and how far
+# the two halves may differ at their common first point
+SWEEP_END = 0.2
+MEET_TOLERANCE = 1e-3
+
+
+def joined_halves(upper, lower, end=SWEEP_END, tolerance=MEET_TOLERANCE):
+    """One table rising in vid from the two halves of the threshold sweep.
+
+    Each half runs from a balanced source (scale 0) outward to +end or -end,
+    with the scale, vid and the outputs as columns. Both must reach their
+    end, and their first rows, solved apart, must agree."""
+    for name, half, sign in (("upper", upper, 1), ("lower", lower, -1)):
+        if len(half) < 2:
+            raise MeasureError(f"the {name} half of the sweep holds fewer than two points")
+        if half[0, 0] != 0:
+            raise MeasureError(f"the {name} half of the sweep starts at {half[0, 0]:g} V, not at zero")
+        if abs(half[-1, 0] - sign * end) > 1e-6:
+            raise MeasureError(f"the {name} half of the sweep stops at {half[-1, 0]:g} V, not at {sign * end:g} V")
+    if upper.shape[1] != lower.shape[1]:
+        raise MeasureError("the two halves of the sweep have different columns")
+    gap = float(np.max(np.abs(upper[0, 1:] - lower[0, 1:])))
+    if gap > tolerance:
+        raise MeasureError(f"the two halves of the sweep differ by {gap * 1e3:.2f} mV at zero")
+    table = np.vstack([lower[:0:-1], upper])
+    if np.any(np.diff(table[:, 1]) <= 0):
+        raise MeasureError("vid does not rise through the joined sweep")
+    return table
 
 
 def threshold_fit(thresholds):
@@ -568,16 +600,42 @@ def stepping(text):
     return len(re.findall(r"^.*starting .*(?:gmin|source) stepping", text, re.I | re.M))
 
 
-def least_split(vectors, pairs):
-    """Least |P - N| at the first time point over the listed node pairs, and
-    the pair, to show that every latch starts decided."""
+def _time(vectors, at):
+    time = vectors.get("time")
+    if time is None or len(time) < 2:
+        raise MeasureError("the record has no time scale")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at * 1e9:g} ns lies outside the record")
+    return time
+
+
+def least_split(vectors, pairs, at):
+    """Least |P - N| at time `at` over the listed node pairs, and the pair,
+    to show that every latch holds a decision of its own."""
+    time = _time(vectors, at)
     worst = None
     for positive, negative in pairs:
-        split = abs(float(_node_voltage(vectors, positive)[0] - _node_voltage(vectors, negative)[0]))
+        difference = _node_voltage(vectors, positive) - _node_voltage(vectors, negative)
+        split = abs(float(np.interp(at, time, difference)))
         if worst is None or split < worst[0]:
             worst = (split, positive)
     if worst is None:
         raise MeasureError("no latch output pair was given")
+    return worst
+
+
+def vbe_min(terminals, vectors):
+    """Least base-emitter voltage of the listed transistors at the first time
+    point of a transient, which holds its operating point, and where."""
+    if _time(vectors, 0.0)[0] != 0:
+        raise MeasureError("the record does not start at the operating point")
+    worst = None
+    for name, _, base, emitter in terminals:
+        vbe = float(np.atleast_1d(_node_voltage(vectors, base) - _node_voltage(vectors, emitter))[0])
+        if worst is None or vbe < worst[0]:
+            worst = (vbe, name)
+    if worst is None:
+        raise MeasureError("no npn13G2 was found in the netlist")
     return worst
 
 
@@ -598,6 +656,10 @@ def _cpu_seconds(log):
 
 # Slave outputs of the seven latches and the divider's slave in the converter
 SLAVE_OUTPUTS = [(f"xdut.b{k}p", f"xdut.b{k}n") for k in range(7)] + [("xdut.xfront.xclk.bp", "xdut.xfront.xclk.bn")]
+
+# The split is read once the .ic lines have let go of the slaves and before
+# the first falling clock edge (0.25 ns), which they must hold on their own.
+SPLIT_TIME = 0.2e-9
 
 
 def post_convert(folder):
@@ -629,12 +691,16 @@ def post_convert(folder):
     print(f"odd_clock_delay_min_ps = {np.min(odd_delay) * 1e12:.1f}")
     print(f"odd_clock_delay_max_ps = {np.max(odd_delay) * 1e12:.1f}")
     vectors = read_raw(folder / "convert.raw")
-    peak, name = vbc_max(switching(_transistors(folder)), vectors)
+    terminals = _transistors(folder)
+    peak, name = vbc_max(switching(terminals), vectors)
     print(f"vbc_max_v = {peak:.4f}")
     print(f"worst forward Vbc: {name}")
-    split, name = least_split(vectors, SLAVE_OUTPUTS)
+    least, name = vbe_min(terminals, vectors)
+    print(f"vbe_min_v = {least:.4f}")
+    print(f"least Vbe at the operating point: {name}")
+    split, name = least_split(vectors, SLAVE_OUTPUTS, SPLIT_TIME)
     print(f"start_split_mv = {split * 1e3:.1f}")
-    print(f"least split at the start: {name}")
+    print(f"least split at {SPLIT_TIME * 1e9:g} ns: {name}")
     print(f"op_stepping = {stepping(_run_log(folder))}")
     print(f"cpu_s = {_cpu_seconds(folder / 'run.log'):.1f}")
 
@@ -645,7 +711,8 @@ def post_tree(folder):
 
 
 def post_thresholds(folder):
-    table = read_table(folder / "thresholds.txt", 9)
+    table = joined_halves(read_table(folder / "thresholds_up.txt", 9),
+                          read_table(folder / "thresholds_down.txt", 9, falling=True))
     vid, outputs = table[:, 1], table[:, 2:].T
     thresholds = dc_thresholds(vid, outputs)
     offset, step, error = threshold_fit(thresholds)

@@ -226,6 +226,71 @@ class Thresholds(unittest.TestCase):
             measure.dc_thresholds(vid, outputs)
 
 
+class ThresholdHalves(unittest.TestCase):
+    TRUTH = (np.arange(7) - 3) * 0.05 + 0.0013
+
+    def half(self, sign, step=0.002, end=measure.SWEEP_END):
+        source = sign * np.arange(0, end + step / 2, step)
+        vid = 0.98 * source
+        outputs = [0.3 * np.tanh((vid - level) / 0.01) for level in self.TRUTH]
+        return np.column_stack([source, vid] + outputs)
+
+    def write(self, folder, name, table):
+        np.savetxt(Path(folder) / name, table)
+
+    def post(self, upper, lower):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, table in (("thresholds_up.txt", upper), ("thresholds_down.txt", lower)):
+                if table is not None:
+                    self.write(folder, name, table)
+            Path(folder, "run.log").write_text("Using KLU\n")
+            os.environ["SIGNOFF_DIR"] = folder
+            out, err = io.StringIO(), io.StringIO()
+            with redirect_stdout(out), redirect_stderr(err):
+                status = measure.main(["measure.py", "thresholds"])
+            return status, out.getvalue()
+
+    def test_joined_rises_through_zero_once(self):
+        table = measure.joined_halves(self.half(1), self.half(-1))
+        self.assertEqual(len(table), 2 * 101 - 1)
+        self.assertEqual(np.count_nonzero(table[:, 0] == 0), 1)
+        self.assertTrue(np.all(np.diff(table[:, 1]) > 0))
+
+    def test_post_finds_every_threshold(self):
+        status, out = self.post(self.half(1), self.half(-1))
+        self.assertEqual(status, 0, out)
+        found = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("threshold")]
+        self.assertLess(np.max(np.abs(np.array(found) / 1e3 - self.TRUTH)), 1e-4)
+        self.assertIn("lsb_mv = 50.000", out)
+        self.assertIn("op_stepping = 0", out)
+
+    def test_missing_half_fails(self):
+        for upper, lower in ((self.half(1), None), (None, self.half(-1))):
+            status, out = self.post(upper, lower)
+            self.assertEqual(status, 1)
+            self.assertIn("Error", out)
+
+    def test_short_half_fails(self):
+        status, out = self.post(self.half(1), self.half(-1)[:60])
+        self.assertEqual(status, 1)
+        self.assertIn("stops at", out)
+
+    def test_halves_that_do_not_meet_fail(self):
+        lower = self.half(-1)
+        lower[0, 2:] += 0.005
+        with self.assertRaises(measure.MeasureError):
+            measure.joined_halves(self.half(1), lower)
+
+    def test_half_from_full_scale_fails(self):
+        # a single sweep from -0.2 V written into the lower half's file
+        with self.assertRaises(measure.MeasureError):
+            measure.joined_halves(self.half(1), self.half(-1)[::-1])
+
+    def test_swapped_halves_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.joined_halves(self.half(-1), self.half(1))
+
+
 class Harmonic(unittest.TestCase):
     def wave(self, third):
         time = np.arange(0, 4e-9, 1e-12)
@@ -374,19 +439,82 @@ Note: Starting source stepping
         self.assertEqual(measure.stepping("Using KLU\nNo. of Data Rows : 201\n"), 0)
 
     def test_least_split_in_both_orders(self):
-        vectors = {"v(a)": np.array([2.3, 2.0]), "v(b)": np.array([2.0, 2.3]),
-                   "v(c)": np.array([2.0, 2.3]), "v(d)": np.array([2.26, 2.0])}
-        split, name = measure.least_split(vectors, [("a", "b"), ("c", "d")])
+        vectors = {"time": np.array([0, 1e-9]),
+                   "v(a)": np.array([2.3, 2.3]), "v(b)": np.array([2.0, 2.0]),
+                   "v(c)": np.array([2.0, 2.0]), "v(d)": np.array([2.26, 2.26])}
+        split, name = measure.least_split(vectors, [("a", "b"), ("c", "d")], 0.2e-9)
         self.assertAlmostEqual(split, 0.26)
         self.assertEqual(name, "c")
-        vectors["v(d)"] = np.array([2.4, 2.0])
-        split, name = measure.least_split(vectors, [("a", "b"), ("c", "d")])
+        vectors["v(d)"] = np.array([2.4, 2.4])
+        split, name = measure.least_split(vectors, [("a", "b"), ("c", "d")], 0.2e-9)
         self.assertAlmostEqual(split, 0.3)
         self.assertEqual(name, "a")
 
+    def test_split_that_collapses_after_the_start(self):
+        # the .ic forces 0.32 V at the first point, and the pair lets go
+        time = np.array([0, 0.05e-9, 0.1e-9, 0.15e-9, 0.25e-9])
+        vectors = {"time": time,
+                   "v(a)": np.array([2.36, 2.25, 2.21, 2.21, 2.21]),
+                   "v(b)": np.array([2.04, 2.15, 2.19, 2.19, 2.19]),
+                   "v(c)": np.full(5, 2.36), "v(d)": np.full(5, 2.04)}
+        split, name = measure.least_split(vectors, [("c", "d"), ("a", "b")], measure.SPLIT_TIME)
+        self.assertAlmostEqual(split, 0.02)
+        self.assertEqual(name, "a")
+
+    def test_split_between_points_is_interpolated(self):
+        vectors = {"time": np.array([0, 0.1e-9, 0.3e-9]),
+                   "v(a)": np.array([2.3, 2.3, 2.1]), "v(b)": np.array([2.0, 2.0, 2.0])}
+        split, _ = measure.least_split(vectors, [("a", "b")], 0.2e-9)
+        self.assertAlmostEqual(split, 0.2)
+
     def test_unsaved_pair_fails(self):
         with self.assertRaises(measure.MeasureError):
-            measure.least_split({"v(a)": np.zeros(2)}, [("a", "b")])
+            measure.least_split({"time": np.array([0, 1e-9]), "v(a)": np.zeros(2)}, [("a", "b")], 0.2e-9)
+
+    def test_split_outside_the_record_fails(self):
+        vectors = {"time": np.array([0, 0.1e-9]), "v(a)": np.ones(2), "v(b)": np.zeros(2)}
+        with self.assertRaises(measure.MeasureError):
+            measure.least_split(vectors, [("a", "b")], 0.2e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.least_split({"v(a)": np.ones(2), "v(b)": np.zeros(2)}, [("a", "b")], 0.0)
+
+
+class LeastVbe(unittest.TestCase):
+    TERMINALS = [("xa.xq1", "c1", "b1", "e1"), ("xa.xq2", "c2", "b2", "0")]
+
+    def vectors(self, first, second):
+        # base-emitter voltages at the operating point, then 0.8 V on both
+        return {"time": np.array([0, 5e-12, 10e-12]),
+                "v(c1)": np.full(3, 3.0), "v(c2)": np.full(3, 3.0),
+                "v(b1)": np.array([1.0 + first, 1.8, 1.8]), "v(e1)": np.full(3, 1.0),
+                "v(b2)": np.array([second, 0.8, 0.8])}
+
+    def test_known_answer_at_the_operating_point(self):
+        least, name = measure.vbe_min(self.TERMINALS, self.vectors(0.78, 0.41))
+        self.assertAlmostEqual(least, 0.41)
+        self.assertEqual(name, "xa.xq2")
+
+    def test_least_in_both_orders(self):
+        least, name = measure.vbe_min(self.TERMINALS, self.vectors(-0.41, 0.2))
+        self.assertAlmostEqual(least, -0.41)
+        self.assertEqual(name, "xa.xq1")
+        least, name = measure.vbe_min(self.TERMINALS[::-1], self.vectors(0.2, -0.41))
+        self.assertAlmostEqual(least, -0.41)
+        self.assertEqual(name, "xa.xq2")
+
+    def test_missing_node_fails(self):
+        vectors = self.vectors(0.78, 0.41)
+        del vectors["v(e1)"]
+        with self.assertRaises(measure.MeasureError):
+            measure.vbe_min(self.TERMINALS, vectors)
+
+    def test_record_without_operating_point_fails(self):
+        vectors = self.vectors(0.78, 0.41)
+        vectors["time"] = vectors["time"] + 1e-12
+        with self.assertRaises(measure.MeasureError):
+            measure.vbe_min(self.TERMINALS, vectors)
+        with self.assertRaises(measure.MeasureError):
+            measure.vbe_min([], self.vectors(0.78, 0.41))
 
 
 class Files(unittest.TestCase):
