@@ -45,10 +45,12 @@ xe6 b6p b6n t6 vbs vcc vdd 0 ecl2cmos
 xel lckp lckn tl vbs vcc vdd 0 ecl2cmos
 vdd vdd 0 {vdd_logic}
 
-* Weak pulls hold every slave and the divider on one side for the whole
-* sweep. A DC analysis takes no .ic, and without them gmin stepping leaves
-* these loops balanced, so Newton iteration fails wherever the sweep moves
-* the balance point. 100 kohm takes 10 uA from a 200 uA follower.
+* Weak pulls lean every slave and the divider towards one side, but a DC
+* analysis takes no .ic and can still settle on a balanced slave. The
+* nodesets start them decided, at the levels of a held operating point.
+* They are start values only: every run still steps gmin, and about one
+* run in ten still falls through every stepping method, which start values
+* move from one run to another without curing.
 rpull0 vcc b0p 100k
 rpull1 vcc b1p 100k
 rpull2 vcc b2p 100k
@@ -58,23 +60,20 @@ rpull5 vcc b5p 100k
 rpull6 vcc b6p 100k
 rpulll vcc lckp 100k
 
-.nodeset v(xdut.xclk.bp)={vdd-0.07} v(xdut.xclk.bn)={vdd-0.39} v(xdut.xclk.ap)={vdd-0.07} v(xdut.xclk.an)={vdd-0.39}
-.nodeset v(b0p)={vdd-0.92} v(b0n)={vdd-1.34}
-.nodeset v(b1p)={vdd-0.92} v(b1n)={vdd-1.34}
-.nodeset v(b2p)={vdd-0.92} v(b2n)={vdd-1.34}
-.nodeset v(b3p)={vdd-0.92} v(b3n)={vdd-1.34}
-.nodeset v(b4p)={vdd-0.92} v(b4n)={vdd-1.34}
-.nodeset v(b5p)={vdd-0.92} v(b5n)={vdd-1.34}
-.nodeset v(b6p)={vdd-0.92} v(b6n)={vdd-1.34}
+.include thresholds_nodesets.sp
 
+* Each half of the sweep starts from the balanced input and moves outward,
+* because the first point of a DC sweep is solved as an operating point,
+* and from full-scale overload it fell through every stepping method.
 .control
 save v(inp) v(inn)
 + v(xdut.xs0.xlat_mp) v(xdut.xs0.xlat_mn) v(xdut.xs1.xlat_mp) v(xdut.xs1.xlat_mn)
 + v(xdut.xs2.xlat_mp) v(xdut.xs2.xlat_mn) v(xdut.xs3.xlat_mp) v(xdut.xs3.xlat_mn)
 + v(xdut.xs4.xlat_mp) v(xdut.xs4.xlat_mn) v(xdut.xs5.xlat_mp) v(xdut.xs5.xlat_mn)
 + v(xdut.xs6.xlat_mp) v(xdut.xs6.xlat_mn)
-dc vhalf -0.2 0.2 2m
 set wr_singlescale
+
+dc vhalf 0 0.2 2m
 let vid = v(inp) - v(inn)
 let m0 = v(xdut.xs0.xlat_mp) - v(xdut.xs0.xlat_mn)
 let m1 = v(xdut.xs1.xlat_mp) - v(xdut.xs1.xlat_mn)
@@ -83,7 +82,19 @@ let m3 = v(xdut.xs3.xlat_mp) - v(xdut.xs3.xlat_mn)
 let m4 = v(xdut.xs4.xlat_mp) - v(xdut.xs4.xlat_mn)
 let m5 = v(xdut.xs5.xlat_mp) - v(xdut.xs5.xlat_mn)
 let m6 = v(xdut.xs6.xlat_mp) - v(xdut.xs6.xlat_mn)
-wrdata thresholds.txt vid m0 m1 m2 m3 m4 m5 m6
+wrdata thresholds_up.txt vid m0 m1 m2 m3 m4 m5 m6
+
+dc vhalf 0 -0.2 -2m
+let vid = v(inp) - v(inn)
+let m0 = v(xdut.xs0.xlat_mp) - v(xdut.xs0.xlat_mn)
+let m1 = v(xdut.xs1.xlat_mp) - v(xdut.xs1.xlat_mn)
+let m2 = v(xdut.xs2.xlat_mp) - v(xdut.xs2.xlat_mn)
+let m3 = v(xdut.xs3.xlat_mp) - v(xdut.xs3.xlat_mn)
+let m4 = v(xdut.xs4.xlat_mp) - v(xdut.xs4.xlat_mn)
+let m5 = v(xdut.xs5.xlat_mp) - v(xdut.xs5.xlat_mn)
+let m6 = v(xdut.xs6.xlat_mp) - v(xdut.xs6.xlat_mn)
+wrdata thresholds_down.txt vid m0 m1 m2 m3 m4 m5 m6
+
 rusage time
 .endc
 
