@@ -400,3 +400,60 @@ of a fix that a row holds are those of the sign-off run named in the README.
      - The flow maps with ABC_AREA = 1, and MATCH_CELL_FOOTPRINT = 0 lets
        the resizer use stronger cells. Setup slack is +0.0121 ns at slow in
        the sign-off run of commit 1e77c64.
+   * - thresholds bench
+     - Every threshold run lost in the sign-off run stopped at the first
+       sweep point, vhalf = -0.2 V, where the outer slices are in full-scale
+       overload. A DC sweep solves its first point as an operating point.
+     - Two half-sweeps from the balanced input outward (0 to +0.2 V and 0
+       to -0.2 V), joined at zero by the post, which fails when a half is
+       missing, stops short of its end or does not meet the other at zero.
+       The nominal sweep then gave its thresholds at tt, slow and fast.
+   * - thresholds bench
+     - With the half-sweeps, mismatch sample 2 at tt still lost its
+       operating point at vhalf = 0. Dynamic and true gmin stepping and
+       source stepping failed, and the transient operating point ended in
+       NaN at the bias reference. The DC solution leaves the slaves
+       balanced, since a 100 kohm pull moves a slave output by about 1 mV
+       through its follower.
+     - Not mended. Nodesets on the slave outputs, loads, load diodes and
+       hold tails and on the divider's loads, at an operating point held
+       decided by .ic at slow, tt and fast (benches/nodesets.py), save that
+       sample, and the nominal sweep at fast then loses its operating point
+       in the same way. Nodesets on every npn13G2 terminal also saved the
+       sample, but took the nominal operating point at tt from 52 s to
+       138 s, and nodesets on the divider's emitters and tails cost sample 2
+       at fast its operating point. The cause is the circuit's off and
+       reverse-biased npn13G2 (operating-point attempts record of
+       2026-12-22 under runs/), and op_thresholds and threshold_error stand
+       in signoff/pending.
+   * - thresholds bench
+     - Nodesets taken from every node of a converged solution stopped the
+       run before its first iteration with the KLU solver ("KLU mode cannot
+       create a new element", then "out of memory"). The nodes that only
+       kit resistors and sources reach (the source common mode, the ladder's
+       inner nodes, the divider's load tops) have no matrix entry of their
+       own.
+     - Nodesets go on npn13G2 terminals alone.
+   * - convert bench
+     - start_split read the slave and divider splits at the first time
+       point, where the .ic lines still hold them, so it printed the .ic
+       split (320 mV) whatever the latches did.
+     - The split is read at 0.2 ns, after the .ic is released and before
+       the first falling clock edge.
+   * - bias bench
+     - The bench loaded VBQ with 370 sink units and VBS with 360, where the
+       converter hangs 543 units on VBQ and 289 on VBS, so the loop's phase
+       margin was taken with two thirds of its VBQ load.
+     - Kit sinks with m in groups of the converter's own device sizes and
+       emitter resistors, with the count of each group and its source in
+       the bench. The margin is 81.4 degrees at tt, 82.6 at slow and 79.1
+       at fast (83.3, 84.3 and 81.6 with the old loads).
+   * - ecl2cmos
+     - The delay was 130.7 ps at fast on the falling edge. 100 ps after the
+       input crossing the pull-up XMPO still carried 0.6 mA against 0.75 mA
+       in the pull-down, because PD had risen only from 0.46 V to 0.62 V.
+     - The PD mirror is 4 and 8 um in place of 6 and 12 um, which gives
+       118.0 ps at fast and 117.1 ps at slow on the rising edge (e2c bench).
+       Every other change at PD moved the miss from one edge to the other
+       (ECL-to-CMOS attempts record of 2026-12-22 under runs/), and
+       e2c_delay stands in signoff/pending.
