@@ -453,7 +453,8 @@ of a fix that a row holds are those of the sign-off run named in the README.
        input crossing the pull-up XMPO still carried 0.6 mA against 0.75 mA
        in the pull-down, because PD had risen only from 0.46 V to 0.62 V.
      - The PD mirror is 4 and 8 um in place of 6 and 12 um, which gives
-       118.0 ps at fast and 117.1 ps at slow on the rising edge (e2c bench).
+       118.0 ps at fast on the falling edge and 117.1 ps at slow on the
+       rising edge (e2c bench, commit 56ec59f).
        Every other change at PD moved the miss from one edge to the other
        (ECL-to-CMOS attempts record of 2026-12-22 under runs/), and
        e2c_delay stands in signoff/pending.
