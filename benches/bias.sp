@@ -38,7 +38,8 @@ Iprobe   0 xbias.base   DC 0 AC 0
 *         preamp    XQBS, XQVT                 1   2 x 7      14
 *         preamp    XQTT1/5/9, XQSKP1/SKN1     4   5 x 7     140
 *         preamp    XQRS                       6   1 x 7      42
-*                                                  total     592
+*         preamp    XQSFA, XQSFB (1.85 kohm)   1   2 x 7      14
+*                                                  total     606
 *
 *   VBS   latch     XQTM1/4, XQFMP1/FMN1,      3   6 x 7     126
 *                   XQTS1/4
@@ -49,7 +50,7 @@ Iprobe   0 xbias.base   DC 0 AC 0
 *
 * The VBQ unit group holds one device fewer, because XQM below is its
 * fourteenth and the one measured.
-.param vbq_l1=6 vbq_l2=56 vbq_input=224 vbq_unit=14 vbq_quad=35 vbq_six=7
+.param vbq_l1=6 vbq_l2=56 vbq_input=224 vbq_unit=14 vbq_quad=35 vbq_six=7 vbq_servo=14
 .param vbs_triple=42 vbs_double=28 vbs_unit=107
 
 * load collectors at a typical sink Vce
@@ -68,6 +69,8 @@ XLQ4   lcol vbq eq4   0 npn13G2 Nx=4  selft=0 m={vbq_quad}
 XRQ4   eq4  0   0       rppd w=4u  l=1.7u b=0  m={vbq_quad}
 XLQ6   lcol vbq eq6   0 npn13G2 Nx=6  selft=0 m={vbq_six}
 XRQ6   eq6  0   0       rppd w=6u  l=1.7u b=0  m={vbq_six}
+XLQF   lcol vbq eqf   0 npn13G2 Nx=1  selft=0 m={vbq_servo}
+XRQF   eqf  0   0       rppd w=1u  l=6.8u b=0  m={vbq_servo}
 
 XLS3   lcol vbs es3   0 npn13G2 Nx=3  selft=0 m={vbs_triple}
 XRS3   es3  0   0       rppd w=3u  l=1.7u b=0  m={vbs_triple}

@@ -801,6 +801,8 @@ def post_regen(folder):
 def post_preamp(folder):
     table = read_table(folder / "preamp_loop.txt", 3)
     print(f"pm_deg = {phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]):.1f}")
+    table = read_table(folder / "preamp_servo.txt", 3)
+    print(f"servo_pm_deg = {phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]):.1f}")
 
 
 def post_overload(folder):

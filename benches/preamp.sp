@@ -38,7 +38,7 @@ vin0n  srcn0 0 dc {vdd-0.88} ac 0.5 180
 rin0p  srcp0 inp0 50
 rin0n  srcn0 inn0 50
 xl20   inp0 inn0 l2p0 l2n0 vbq vcc 0 tree_l2
-xpre0  l2p0 l2n0 t0 t0 outp0 outn0 outp0 outn0 vbq vcc 0 preamp
+xpre0  l2p0 l2n0 t0 t0 outp0 outn0 outp0 outn0 svo0 svo0 vbq vcc 0 preamp
 xlat0  outp0 outn0 ckp ckn qp0 qn0 vbs vcc 0 latch
 
 vin1p  srcp1 0 dc {vdd-0.88}
@@ -46,7 +46,7 @@ vin1n  srcn1 0 dc {vdd-0.88}
 rin1p  srcp1 inp1 50
 rin1n  srcn1 inn1 50
 xl21   inp1 inn1 l2p1 l2n1 vbq vcc 0 tree_l2
-xpre1  l2p1 l2n1 t0 t0 outp1 outn1 fbp1 fbn1 vbq vcc 0 preamp
+xpre1  l2p1 l2n1 t0 t0 outp1 outn1 fbp1 fbn1 svo1 svo1 vbq vcc 0 preamp
 vprb1p fbp1 outp1 dc 0 ac 1
 vprb1n fbn1 outn1 dc 0 ac 1 180
 xlat1  outp1 outn1 ckp ckn qp1 qn1 vbs vcc 0 latch
@@ -56,15 +56,31 @@ vin2n  srcn2 0 dc {vdd-0.88}
 rin2p  srcp2 inp2 50
 rin2n  srcn2 inn2 50
 xl22   inp2 inn2 l2p2 l2n2 vbq vcc 0 tree_l2
-xpre2  l2p2 l2n2 t0 t0 outp2 outn2 fbp2 fbn2 vbq vcc 0 preamp
+xpre2  l2p2 l2n2 t0 t0 outp2 outn2 fbp2 fbn2 svo2 svo2 vbq vcc 0 preamp
 vprb2p fbp2 outp2 dc 0
 vprb2n fbn2 outn2 dc 0
 xlat2  outp2 outn2 ckp ckn qp2 qn2 vbs vcc 0 latch
 iinjp  0 outp2 dc 0 ac 1
 iinjn  0 outn2 dc 0 ac 1 180
 
+* ---------------------------------------------------------------- servo probe
+* Copy 3 closes Rf and opens the summing clamp's common-mode servo between
+* SVO and SVI. The servo moves the common mode, which reaches every copy
+* through the shared VB lines, so its two injections run as two analyses
+* of this one copy rather than in two copies at once.
+vin3p  srcp3 0 dc {vdd-0.88}
+vin3n  srcn3 0 dc {vdd-0.88}
+rin3p  srcp3 inp3 50
+rin3n  srcn3 inn3 50
+xl23   inp3 inn3 l2p3 l2n3 vbq vcc 0 tree_l2
+xpre3  l2p3 l2n3 t0 t0 outp3 outn3 outp3 outn3 svo3 svi3 vbq vcc 0 preamp
+vsrv3  svi3 svo3 dc 0 ac 0
+isrv3  0 svo3 dc 0 ac 0
+xlat3  outp3 outn3 ckp ckn qp3 qn3 vbs vcc 0 latch
+
 .control
 save l2p0 l2n0 outp0 outn0 fbp1 fbn1 fbp2 fbn2 vprb1p#branch vprb1n#branch vprb2p#branch vprb2n#branch
++ svi3 vsrv3#branch
 ac dec 50 1e6 1e11
 
 * gain and bandwidth
@@ -83,6 +99,7 @@ let ix2 = (i(vprb2p)-i(vprb2n))/2 + 1
 let T = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
 wrdata preamp_loop.txt T
 
+
 if g0 > 0
   let gain_db = db(g0)
   echo "gain_db = $&gain_db"
@@ -91,5 +108,18 @@ if f3db > 0
   let bw_ghz = f3db/1e9
   echo "bw_ghz = $&bw_ghz"
 end
+
+* the servo, a single-ended loop, voltage then current injection
+alter @vsrv3[acmag] = 1
+ac dec 50 1e6 1e11
+let sx1 = v(svi3)
+let sj1 = i(vsrv3)
+alter @vsrv3[acmag] = 0
+alter @isrv3[acmag] = 1
+ac dec 50 1e6 1e11
+let sx2 = v(svi3)
+let sj2 = i(vsrv3) + 1
+let S = -1/(1-1/(2*(ac2.sj1*sx2-ac2.sx1*sj2)+ac2.sx1+sj2))
+wrdata preamp_servo.txt S
 .endc
 .end

@@ -169,6 +169,7 @@ FLOOR = [
     load_row(8, 12),
     (PRE, "npn13G2"),
     (PRE, "rppd"),
+    (PRE, "cap_cmim"),
     quads,
     (LAT, "npn13G2"),
     interdigitated([LAT + "XRMP"], [LAT + "XRMN"]) + interdigitated([LAT + "XRSP"], [LAT + "XRSN"]),

@@ -2,7 +2,7 @@
 * preamp.sp    Cherry Hooper preamp with signal and reference pairs
 * ----------------------------------------------------------------------
 
-.subckt preamp INP INN REFP REFN OUTP OUTN RFP RFN VBQ VCC VSS
+.subckt preamp INP INN REFP REFN OUTP OUTN RFP RFN SVO SVI VBQ VCC VSS
 
 * Every npn13G2 runs without self-heating (selft=0). The largest dissipation
 * is about 1 mW a device (the level-1 followers, about 1.5 K of rise), while
@@ -268,24 +268,37 @@ XRCH5    hstk4    catchhi  VSS      rppd w=1u l=13.9u b=0
 XDCH     catchhi  catchhi  catchmid VSS      npn13G2 Nx=4 selft=0
 XDCL     catchmid catchmid catchlo  VSS      npn13G2 Nx=4 selft=0
 
-* servo: catchmid against sumcm, driving the catchlo follower. The 1.5 kohm
-* emitter resistors bring the operating point to Newton iteration at fast,
-* where the bare pair failed every stepping method.
-XQVA     VCC      sumcm    servoa   VSS      npn13G2 Nx=1 selft=0
-XQVB     railb    catchmid servob   VSS      npn13G2 Nx=1 selft=0
-XREA     servoa   servot   VSS      rppd w=1u l=5.56u b=0     ; 1.5 kohm
-XREB     servob   servot   VSS      rppd w=1u l=5.56u b=0
+* servo: catchmid against sumcm, driving the catchlo follower. Its output
+* leaves as SVO and comes back as SVI, so that a testbench can open the loop
+* as it opens Rf at RFP and RFN. Both inputs pass a follower first, because
+* catchmid sits one Vbe under SVO and a pair fed from it directly would have
+* no collector-base voltage left.
+XQFA     VCC      sumcm    folla    VSS      npn13G2 Nx=1 selft=0     ; 40 uA
+XQFB     VCC      catchmid follb    VSS      npn13G2 Nx=1 selft=0
+XRFA     folla    shfa     VSS      rppd w=1u l=11.2u b=0     ; 3 kohm, sink Vce under 1.5 V
+XRFB     follb    shfb     VSS      rppd w=1u l=11.2u b=0
+XQSFA    shfa     VBQ      esfa     VSS      npn13G2 Nx=1 selft=0     ; sink unit at 40 uA
+XRSFA    esfa     VSS      VSS      rppd w=1u l=6.8u b=0      ; 1.85 kohm, 74 mV
+XQSFB    shfb     VBQ      esfb     VSS      npn13G2 Nx=1 selft=0
+XRSFB    esfb     VSS      VSS      rppd w=1u l=6.8u b=0
+XQVA     VCC      folla    servoa   VSS      npn13G2 Nx=1 selft=0
+XQVB     SVO      follb    servob   VSS      npn13G2 Nx=1 selft=0
+XREA     servoa   servot   VSS      rppd w=1u l=1.7u b=0      ; 505 ohm
+XREB     servob   servot   VSS      rppd w=1u l=1.7u b=0
 XRVB1    VCC      rbias1   VSS      rppd w=1u l=13.9u b=0     ; 3.6 kohm unit, half the tail
 XRVB2    rbias1   rbias2   VSS      rppd w=1u l=13.9u b=0
 XRVB3    rbias2   rbias3   VSS      rppd w=1u l=13.9u b=0
 XRVB4    rbias3   rbias4   VSS      rppd w=1u l=13.9u b=0
-XRVB5    rbias4   railb    VSS      rppd w=1u l=13.9u b=0
-XDVT     servot   servot   servod   VSS      npn13G2 Nx=4 selft=0     ; sink Vce 0.3 to 1.5 V
-XQVT     servod   VBQ      evt      VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
+XRVB5    rbias4   SVO      VSS      rppd w=1u l=13.9u b=0
+XQVT     servot   VBQ      evt      VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
 XRVT     evt      VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
 
+* dominant pole of the servo, and a short for the feedforward through the
+* base-collector capacitance of XQVB
+XCSV     SVO      VCC      cap_cmim w=12u l=12u                ; 220 fF
+
 * catchlo follower, sinking what the up catches inject
-XQRL     VCC      railb    catchlo  VSS      npn13G2 Nx=4 selft=0
+XQRL     VCC      SVI      catchlo  VSS      npn13G2 Nx=4 selft=0
 XDRL     catchlo  catchlo  raild    VSS      npn13G2 Nx=6 selft=0     ; sink Vce under 1.5 V
 XQRS     raild    VBQ      ers      VSS      npn13G2 Nx=6 selft=0     ; 6 sink units, 600 uA
 XRRS     ers      VSS      VSS      rppd w=6u l=1.7u b=0      ; 84 ohm, 50 mV

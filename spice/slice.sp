@@ -8,6 +8,6 @@
 
 .subckt slice INP INN REFP REFN CKP CKN OUTP OUTN VBQ VBS VCC VSS
 xl2  INP INN l2p l2n VBQ VCC VSS tree_l2
-xpre l2p l2n REFP REFN prep pren prep pren VBQ VCC VSS preamp
+xpre l2p l2n REFP REFN prep pren prep pren servo servo VBQ VCC VSS preamp
 xlat prep pren CKP CKN OUTP OUTN VBS VCC VSS latch
 .ends slice
