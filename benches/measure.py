@@ -856,14 +856,14 @@ def post_stress(folder):
 
 
 def save_commands(folder):
-    """An ngspice script that saves the terminals of every npn13G2 and lists
-    them in the variable npn_nodes, so that a long transient writes these
-    nodes alone rather than every inner node of the kit's devices."""
+    """An ngspice script that saves the terminals of every npn13G2, so that a
+    long transient keeps these nodes alone rather than every inner node of
+    the kit's devices. Save commands add up, and each line holds 16 nodes,
+    because ngspice cuts a command line that a long list expands into."""
     nodes = sorted({node for terminal in _transistors(folder) for node in terminal[1:]} - {"0", "gnd"})
-    lines = ["*ng_script", "set npn_nodes = ( )"]
+    lines = ["*ng_script"]
     for start in range(0, len(nodes), 16):
-        lines.append("set npn_nodes = ( $npn_nodes " + " ".join(f"v({node})" for node in nodes[start:start + 16]) + " )")
-    lines.append("save $npn_nodes")
+        lines.append("save " + " ".join(f"v({node})" for node in nodes[start:start + 16]))
     return "\n".join(lines) + "\n"
 
 

@@ -245,7 +245,7 @@ def convert_deck(header, netlist):
         if inside and not head.startswith(".control") and not head.startswith(".endc"):
             if "saves" in head or head.startswith("write ") or head.startswith("*"):
                 continue
-            lines.append(line.replace("$npn_nodes", "").replace("rusage time", ""))
+            lines.append(line.replace("rusage time", ""))
         inside = inside and not head.startswith(".endc")
     return derive(ROOT / "benches" / "convert.sp", header, netlist, control(*[line for line in lines if line.strip()]))
 

@@ -63,7 +63,7 @@ shell python3 $ROOT/benches/measure.py saves .
 source saves.cmd
 set filetype=binary
 tran 5p 5n 0 25p
-write stress.raw $npn_nodes
+write stress.raw
 rusage time
 .endc
 

@@ -677,7 +677,8 @@ class Stress(unittest.TestCase):
             Path(folder, "run.sp").write_text("* deck\n")
             script = measure.save_commands(Path(folder)).splitlines()
             self.assertEqual(script[0], "*ng_script")
-            self.assertEqual(script[-1], "save $npn_nodes")
+            self.assertTrue(all(line.startswith("save v(") for line in script[1:]))
+            self.assertTrue(all(len(line.split()) <= 17 for line in script))
             words = " ".join(script).split()
             for node in ("c1", "c2", "b1", "b2", "xa.e", "xb.e", "xa.s", "xb.s", "vbs", "xbias.b1"):
                 self.assertIn(f"v({node})", words)
