@@ -61,12 +61,12 @@ xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hub
 
 .control
 * Keep the terminals of every npn13G2 for the forward-Vbc scan, and no
-* inner node of the kit's devices, which would fill 1 GB. Save commands add
-* up, so the raw file holds these and the lines below.
-shell python3 $ROOT/benches/measure.py saves .
-source saves.cmd
+* inner node of the kit's devices, which would fill 1 GB. A save command
+* after the sourced script would replace its saves, so these come first.
 save v(inp) v(inn) v(clkp) v(clkn) v(lane_clk) v(de0) v(de1) v(de2) v(do0) v(do1) v(do2)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.clko)
+shell python3 $ROOT/benches/measure.py saves .
+source saves.cmd
 set filetype=binary
 tran 5p 38n 0 25p
 write convert.raw

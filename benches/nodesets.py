@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------
-# nodesets.py    threshold-bench nodesets from converged operating points
+# nodesets.py    bench nodesets from converged operating points
 # ----------------------------------------------------------------------
-"""python3 benches/nodesets.py SLOW TT FAST OUT.sp
+"""python3 benches/nodesets.py BENCH SLOW TT FAST OUT.sp
 
-SLOW, TT and FAST are folders of nominal threshold runs made by
-`signoff sim signoff/hubcat.toml thresholds --corner C --samples 0 --out DIR`
-(DIR/spec/thresholds/C). Each run's deck is solved once more at vhalf = 0
-with every slave and the divider held decided by .ic, and the voltages of
-the slave and divider nodes are written to OUT.sp as .nodeset lines."""
+BENCH is convert or thresholds. SLOW, TT and FAST are folders of nominal
+runs of that bench made by
+`signoff sim signoff/hubcat.toml BENCH --corner C --samples 0 --out DIR`
+(DIR/spec/BENCH/C). Each run's deck is solved once more, with every slave
+and the divider held decided by .ic, and the voltage of every named
+npn13G2 terminal is written to OUT.sp as a .nodeset line."""
 
 import re
 import shutil
@@ -22,26 +23,36 @@ import measure  # noqa: E402
 
 CORNERS = ("slow", "tt", "fast")
 
-# Slave outputs, loads, load diodes and hold tails, and the divider's loads:
-# the bistable loops that the threshold bench holds. Start values on every
-# npn13G2 terminal slowed the operating point, and on the divider's emitters
-# and tails they cost a mismatch sample at fast its operating point.
-HELD_COUNT = 7 * 7 + 4
-HELD = re.compile(r"^(b\d[pn]|xdut\.xs\d\.xlat_s(p|n|pd|nd|hold)|xdut\.xclk\.[ab][pn])$")
+# The threshold bench is a DC sweep, which takes no .ic, so its solve adds
+# the convert bench's holds. The convert deck holds these nodes itself.
+HOLDS = {
+    "thresholds": [".ic v(xdut.xclk.ap)={vdd-0.07} v(xdut.xclk.an)={vdd-0.39}",
+                   ".ic v(xdut.xclk.bp)={vdd-0.07} v(xdut.xclk.bn)={vdd-0.39}"]
+                  + [f".ic v(b{k}p)={{vdd-0.92}} v(b{k}n)={{vdd-1.34}}" for k in range(7)],
+    "convert": [],
+}
 
-# Decided slaves and divider, at the levels that the convert bench starts
-# from. DC ignores .ic, so the operating point of a short transient is read.
-HOLDS = [".ic v(xdut.xclk.ap)={vdd-0.07} v(xdut.xclk.an)={vdd-0.39}",
-         ".ic v(xdut.xclk.bp)={vdd-0.07} v(xdut.xclk.bn)={vdd-0.39}"]
-HOLDS += [f".ic v(b{k}p)={{vdd-0.92}} v(b{k}n)={{vdd-1.34}}" for k in range(7)]
+# Nets that the extraction names from a device terminal (emitter__, net_1_2)
+# change with every drawing, so they get no start value. Neither do the
+# nodes that the convert deck holds by .ic.
+UNNAMED = re.compile(r"__|\.net_\d|^net_\d")
+HELD_BY_IC = re.compile(r"^xdut\.b\d[pn]$|^xdut\.xfront\.xclk\.[ab][pn]$")
+
+# Fewer named nodes than this means the deck was not the converter's.
+LEAST_NODES = 200
 
 
 class NodesetError(Exception):
     pass
 
 
-def solve(folder, work):
-    """Node voltages at the held operating point of one run's deck."""
+def named(node, bench):
+    return not UNNAMED.search(node) and not (bench == "convert" and HELD_BY_IC.match(node))
+
+
+def solve(bench, folder, work):
+    """Named npn13G2 terminal voltages at the held operating point of one
+    run's deck."""
     folder = Path(folder)
     deck, cells = folder / "run.sp", folder / "cells.spice"
     if not deck.is_file() or not cells.is_file():
@@ -50,21 +61,24 @@ def solve(folder, work):
     if not startup.is_file():
         raise NodesetError(f"{startup} is missing")
     terminals = measure.npn_terminals([cells.read_text(), deck.read_text()])
-    nodes = sorted({node for terminal in terminals for node in terminal[1:] if HELD.match(node)})
-    if len(nodes) != HELD_COUNT:
-        raise NodesetError(f"{folder}: {len(nodes)} slave and divider nodes found, {HELD_COUNT} expected")
+    nodes = sorted({node for terminal in terminals for node in terminal[1:]
+                    if node not in ("0", "gnd") and named(node, bench)})
+    if len(nodes) < LEAST_NODES:
+        raise NodesetError(f"{folder}: {len(nodes)} named npn13G2 nodes, at least {LEAST_NODES} expected")
 
     text = deck.read_text()
     start, end = text.find(".control"), text.find(".endc")
     if start < 0 or end < 0:
         raise NodesetError(f"{deck} has no .control block")
-    saves = " ".join(f"v({node})" for node in nodes)
-    control = "\n".join(HOLDS + [".control", f"save {saves}", "tran 1p 2p",
-                                  "set filetype=binary", "write held.raw", ".endc"])
+    lines = HOLDS[bench] + [".control"]
+    lines += ["save " + " ".join(f"v({node})" for node in nodes[first:first + 16])
+              for first in range(0, len(nodes), 16)]
+    lines += ["tran 1p 2p", "set filetype=binary", "write held.raw", ".endc"]
     work = Path(work)
-    shutil.copy(cells, work / "cells.spice")
+    for name in ("cells.spice",) + tuple(path.name for path in folder.glob("cosim*")):
+        shutil.copy(folder / name, work / name)
     shutil.copy(startup, work / ".spiceinit")
-    (work / "held.sp").write_text(text[:start] + control + text[end + len(".endc"):])
+    (work / "held.sp").write_text(text[:start] + "\n".join(lines) + text[end + len(".endc"):])
     with open(work / "held.log", "w") as log:
         subprocess.run(["ngspice", "-b", "held.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     try:
@@ -73,7 +87,10 @@ def solve(folder, work):
         raise NodesetError(f"{folder}: {error}, see {work / 'held.log'}") from None
     if vectors["time"][0] != 0:
         raise NodesetError(f"{folder}: the held run does not start at its operating point")
-    return {node: float(measure._node_voltage(vectors, node)[0]) for node in nodes}
+    try:
+        return {node: float(measure._node_voltage(vectors, node)[0]) for node in nodes}
+    except measure.MeasureError as error:
+        raise NodesetError(f"{folder}: {error}") from None
 
 
 def expression(values):
@@ -86,32 +103,33 @@ def expression(values):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) != 6 or argv[1] not in HOLDS:
         print(__doc__, file=sys.stderr)
         return 2
+    bench = argv[1]
     solutions = {}
     try:
-        for corner, folder in zip(CORNERS, argv[1:4]):
+        for corner, folder in zip(CORNERS, argv[2:5]):
             with tempfile.TemporaryDirectory() as work:
-                solutions[corner] = solve(folder, work)
+                solutions[corner] = solve(bench, folder, work)
     except NodesetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     nodes = sorted(set.intersection(*(set(solution) for solution in solutions.values())))
-    if len(nodes) != HELD_COUNT:
-        print("error: the runs do not share their slave and divider nodes", file=sys.stderr)
+    if any(len(nodes) != len(solution) for solution in solutions.values()):
+        print("error: the corner runs do not share their nodes", file=sys.stderr)
         return 1
 
     lines = ["* ----------------------------------------------------------------------",
-             f"* {Path(argv[4]).name}    generated by benches/nodesets.py, do not edit",
+             f"* {Path(argv[5]).name}    generated by benches/nodesets.py, do not edit",
              "* ----------------------------------------------------------------------",
              "",
-             "* slaves and divider decided at vhalf = 0, exact at slow, tt and fast",
+             f"* {bench} bench, slaves and divider decided, exact at slow, tt and fast",
              ".param ns_s={(vdd-3.3)/0.165}"]
     lines += [f".nodeset v({node})={expression({corner: solutions[corner][node] for corner in CORNERS})}"
               for node in nodes]
-    Path(argv[4]).write_text("\n".join(lines) + "\n")
-    print(f"{len(nodes)} nodesets written to {argv[4]}")
+    Path(argv[5]).write_text("\n".join(lines) + "\n")
+    print(f"{len(nodes)} nodesets written to {argv[5]}")
     return 0
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_nodesets.py    threshold-bench nodeset generator
+# test_nodesets.py    bench nodeset generator
 # ----------------------------------------------------------------------
 
 import io
@@ -35,11 +35,19 @@ class Inputs(unittest.TestCase):
     def test_folder_without_run_fails(self):
         with tempfile.TemporaryDirectory() as folder, tempfile.TemporaryDirectory() as work:
             with self.assertRaises(nodesets.NodesetError):
-                nodesets.solve(folder, work)
+                nodesets.solve("convert", folder, work)
 
     def test_wrong_arguments_fail(self):
         with redirect_stderr(io.StringIO()):
             self.assertEqual(nodesets.main(["nodesets.py", "one"]), 2)
+            self.assertEqual(nodesets.main(["nodesets.py", "power", "a", "b", "c", "out.sp"]), 2)
+
+    def test_unnamed_and_held_nodes_are_left_out(self):
+        self.assertTrue(nodesets.named("xdut.xfront.xs0.xpre_suma", "convert"))
+        self.assertFalse(nodesets.named("xdut.xfront.xs0.emitter___", "convert"))
+        self.assertFalse(nodesets.named("xdut.xfront.xs2.net_61_86_235_02", "convert"))
+        self.assertFalse(nodesets.named("xdut.b3p", "convert"))
+        self.assertTrue(nodesets.named("b3p", "thresholds"))
 
 
 if __name__ == "__main__":
