@@ -295,7 +295,7 @@ XRVT     evt      VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
 
 * dominant pole of the servo, and a short for the feedforward through the
 * base-collector capacitance of XQVB
-XCSV     SVO      VCC      cap_cmim w=12u l=12u                ; 220 fF
+XCSV     SVO      VCC      cap_cmim w=8u l=8u                  ; 100 fF
 
 * catchlo follower, sinking what the up catches inject
 XQRL     VCC      SVI      catchlo  VSS      npn13G2 Nx=4 selft=0
