@@ -35,10 +35,9 @@ Iprobe   0 xbias.base   DC 0 AC 0
 *         tree_l1   XQSP1-3, XQSN1-3          10       6      60
 *         tree_l2   XQSP01-07, XQSN01-07       2   8 x 7     112
 *         preamp    XQTSP/TSN/TRN/TRP1-8       1  32 x 7     224
-*         preamp    XQBS, XQVT                 1   2 x 7      14
+*         preamp    XQBS, XQVT1-2, XQSH        1   4 x 7      28
 *         preamp    XQTT1/5/9, XQSKP1/SKN1     4   5 x 7     140
 *         preamp    XQRS                       6   1 x 7      42
-*         preamp    XQSFA, XQSFB (1.85 kohm)   1   2 x 7      14
 *                                                  total     606
 *
 *   VBS   latch     XQTM1/4, XQFMP1/FMN1,      3   6 x 7     126
@@ -49,8 +48,8 @@ Iprobe   0 xbias.base   DC 0 AC 0
 *                                                  total     289
 *
 * The VBQ unit group holds one device fewer, because XQM below is its
-* fourteenth and the one measured.
-.param vbq_l1=6 vbq_l2=56 vbq_input=224 vbq_unit=14 vbq_quad=35 vbq_six=7 vbq_servo=14
+* twenty-eighth and the one measured.
+.param vbq_l1=6 vbq_l2=56 vbq_input=224 vbq_unit=28 vbq_quad=35 vbq_six=7
 .param vbs_triple=42 vbs_double=28 vbs_unit=107
 
 * load collectors at a typical sink Vce
@@ -69,8 +68,6 @@ XLQ4   lcol vbq eq4   0 npn13G2 Nx=4  selft=0 m={vbq_quad}
 XRQ4   eq4  0   0       rppd w=4u  l=1.7u b=0  m={vbq_quad}
 XLQ6   lcol vbq eq6   0 npn13G2 Nx=6  selft=0 m={vbq_six}
 XRQ6   eq6  0   0       rppd w=6u  l=1.7u b=0  m={vbq_six}
-XLQF   lcol vbq eqf   0 npn13G2 Nx=1  selft=0 m={vbq_servo}
-XRQF   eqf  0   0       rppd w=1u  l=6.8u b=0  m={vbq_servo}
 
 XLS3   lcol vbs es3   0 npn13G2 Nx=3  selft=0 m={vbs_triple}
 XRS3   es3  0   0       rppd w=3u  l=1.7u b=0  m={vbs_triple}

@@ -270,35 +270,36 @@ XDCL     catchmid catchmid catchlo  VSS      npn13G2 Nx=4 selft=0
 
 * servo: catchmid against sumcm, driving the catchlo follower. Its output
 * leaves as SVO and comes back as SVI, so that a testbench can open the loop
-* as it opens Rf at RFP and RFN. Both inputs pass a follower first, because
-* catchmid sits one Vbe under SVO and a pair fed from it directly would have
-* no collector-base voltage left.
-XQFA     VCC      sumcm    folla    VSS      npn13G2 Nx=1 selft=0     ; 40 uA
-XQFB     VCC      catchmid follb    VSS      npn13G2 Nx=1 selft=0
-XRFA     folla    shfa     VSS      rppd w=1u l=11.2u b=0     ; 3 kohm, sink Vce under 1.5 V
-XRFB     follb    shfb     VSS      rppd w=1u l=11.2u b=0
-XQSFA    shfa     VBQ      esfa     VSS      npn13G2 Nx=1 selft=0     ; sink unit at 40 uA
-XRSFA    esfa     VSS      VSS      rppd w=1u l=6.8u b=0      ; 1.85 kohm, 74 mV
-XQSFB    shfb     VBQ      esfb     VSS      npn13G2 Nx=1 selft=0
-XRSFB    esfb     VSS      VSS      rppd w=1u l=6.8u b=0
-XQVA     VCC      folla    servoa   VSS      npn13G2 Nx=1 selft=0
-XQVB     SVO      follb    servob   VSS      npn13G2 Nx=1 selft=0
-XREA     servoa   servot   VSS      rppd w=1u l=1.7u b=0      ; 505 ohm
-XREB     servob   servot   VSS      rppd w=1u l=1.7u b=0
-XRVB1    VCC      rbias1   VSS      rppd w=1u l=13.9u b=0     ; 3.6 kohm unit, half the tail
-XRVB2    rbias1   rbias2   VSS      rppd w=1u l=13.9u b=0
-XRVB3    rbias2   rbias3   VSS      rppd w=1u l=13.9u b=0
-XRVB4    rbias3   rbias4   VSS      rppd w=1u l=13.9u b=0
-XRVB5    rbias4   SVO      VSS      rppd w=1u l=13.9u b=0
-XQVT     servot   VBQ      evt      VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
-XRVT     evt      VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
+* as it opens Rf at RFP and RFN. Both pair collectors sit 0.5 V under VCC,
+* which keeps every Vce under 1.5 V and every Vbc reverse, so SVI is taken
+* down 0.5 V again by XRSH1-2 to the follower's base.
+XQVA     svoa     sumcm    servot   VSS      npn13G2 Nx=1 selft=0     ; 100 uA a side
+XQVB     SVO      catchmid servot   VSS      npn13G2 Nx=1 selft=0
+XRVA1    VCC      svoa1    VSS      rppd w=1u l=9.29u b=0     ; 2.5 kohm unit, 0.5 V
+XRVA2    svoa1    svoa     VSS      rppd w=1u l=9.29u b=0
+XRVB     VCC      SVO      VSS      rppd w=1u l=7.95u b=0     ; 2.15 kohm, balances the pair with XQSH's current
+XRVT     servot   servos   VSS      rppd w=1u l=8.34u b=0     ; 2.25 kohm, sink Vce 0.3 to 1.5 V
+XQVT1    servos   VBQ      evt1     VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
+XRVT1    evt1     VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
+XQVT2    servos   VBQ      evt2     VSS      npn13G2 Nx=1 selft=0
+XRVT2    evt2     VSS      VSS      rppd w=1u l=1.7u b=0
 
-* dominant pole of the servo, and a short for the feedforward through the
-* base-collector capacitance of XQVB
-XCSV     SVO      VCC      cap_cmim w=8u l=8u                  ; 100 fF
+* level shift to the follower
+XRSH1    SVI      svi1     VSS      rppd w=1u l=9.29u b=0     ; 2.5 kohm unit, 0.5 V
+XRSH2    svi1     railb    VSS      rppd w=1u l=9.29u b=0
+XDSH     railb    railb    shd      VSS      npn13G2 Nx=1 selft=0     ; sink Vce 0.3 to 1.5 V
+XRSD1    shd      shd1     VSS      rppd w=1u l=9.29u b=0
+XRSD2    shd1     shs      VSS      rppd w=1u l=9.29u b=0
+XQSH     shs      VBQ      esh      VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
+XRSHE    esh      VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
 
-* catchlo follower, sinking what the up catches inject
-XQRL     VCC      SVI      catchlo  VSS      npn13G2 Nx=4 selft=0
+* dominant pole of the servo
+XCSV     railb    VCC      cap_cmim w=8u l=8u                  ; 100 fF
+
+* catchlo follower, sinking what the up catches inject. Its collector
+* diode keeps Vce under 1.5 V at 3.465 V.
+XDRC     VCC      VCC      rlc      VSS      npn13G2 Nx=8 selft=0
+XQRL     rlc      railb    catchlo  VSS      npn13G2 Nx=4 selft=0
 XDRL     catchlo  catchlo  raild    VSS      npn13G2 Nx=6 selft=0     ; sink Vce under 1.5 V
 XQRS     raild    VBQ      ers      VSS      npn13G2 Nx=6 selft=0     ; 6 sink units, 600 uA
 XRRS     ers      VSS      VSS      rppd w=6u l=1.7u b=0      ; 84 ohm, 50 mV
