@@ -59,6 +59,11 @@ xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hub
 .ic v(xdut.b5p)={vdd-0.94} v(xdut.b5n)={vdd-1.32}
 .ic v(xdut.b6p)={vdd-0.94} v(xdut.b6n)={vdd-1.32}
 
+* Start values for every named npn13G2 terminal, from the held operating
+* point of the three corners (benches/nodesets.py). Without them Newton
+* iteration fails and the operating point falls back to gmin stepping.
+.include convert_nodesets.sp
+
 .control
 * Keep the terminals of every npn13G2 for the forward-Vbc scan, and no
 * inner node of the kit's devices, which would fill 1 GB. A save command

@@ -528,3 +528,49 @@ of a fix that a row holds are those of the sign-off run named in the README.
        Every other change at PD moved the miss from one edge to the other
        (ECL-to-CMOS attempts record of 2026-12-22 under runs/), and
        e2c_delay stands in signoff/pending.
+   * - preamp
+     - The first servo of the summing clamp drove its output pair's
+       collector from an 18 kohm load to the rail follower's base, which
+       the loop holds one Vbe over catchlo and so level with the pair's
+       base (0.10 V of Vcb at tt). The pair sat at the edge of quasi
+       saturation, and the stress bench then gave 2.74 V of Vce on the
+       other side of the pair, whose collector was on VCC (ss, 3.465 V,
+       -40 C), with 1.7 to 1.9 V on the rail follower.
+     - Both pair collectors sit 0.5 V under VCC on rppd loads, SVI is
+       taken 0.5 V down again by a 5 kohm shift with a 100 uA sink, and the
+       rail follower has a collector diode. The pair keeps 0.5 V of reverse
+       Vbc and every Vce stays under 1.5 V.
+   * - preamp testbench
+     - The first loop measure of the servo put its voltage and current
+       injections in two copies at once. The servo moves the common mode,
+       which reached the other copy through the shared VB lines, and the
+       return ratio came out near -1 from 40 MHz to 1 GHz although a
+       current kick into the closed loop settled without ringing.
+     - The two injections run as two AC analyses of one copy (alter of the
+       AC magnitudes). The servo then shows one dominant pole and 89 to
+       110 degrees of margin.
+   * - preamp testbench
+     - At fast the operating point of the four-copy testbench stayed in
+       true gmin stepping for over 10 minutes. Every npn13G2 had 0.6 V of
+       Vbe or more at the converged point of one copy, so no device was
+       off, and small changes elsewhere (a dangling resistor) moved the
+       outcome.
+     - Start values on the clamp's stack, servo and rail nodes of each copy.
+       The operating point then completes by dynamic gmin stepping at fast
+       and directly at tt and slow.
+   * - convert and stress benches
+     - The npn13G2 save list, expanded from one variable into one save and
+       one write command of about 36,000 characters, was cut by ngspice, so
+       the last 108 nodes were missing from the raw file and every
+       forward-Vbc and Vce scan failed. A save command after a sourced
+       script also replaces the script's saves.
+     - The save script holds one save command per 16 nodes, the decks
+       write every saved vector, and the convert deck names its own nodes
+       before it sources the script.
+   * - convert bench
+     - With every npn13G2 at 0.43 V of Vbe or more at the operating point,
+       Newton iteration still failed and the operating point fell back to
+       gmin stepping at every corner (60 to 100 s of the run).
+     - Start values for every named npn13G2 terminal from the held
+       operating point at slow, tt and fast (benches/convert_nodesets.sp,
+       written by benches/nodesets.py).
