@@ -287,12 +287,35 @@ SWEEP_END = 0.2
 MEET_TOLERANCE = 1e-3
 
 
+def sweep_halves(table, end=SWEEP_END, zero=1e-9):
+    """The two halves of a threshold sweep that runs its source up from zero
+    to +end, back through zero and on to -end.
+
+    The table holds the sweep's own scale, then the source half difference,
+    vid and the outputs. Returns each half as joined_halves takes it, the
+    source first: the rising part up to its peak, and the falling part from
+    its return to zero."""
+    source = table[:, 1]
+    if abs(source[0]) > zero:
+        raise MeasureError(f"the sweep starts at {source[0]:g} V, not at zero")
+    peak = int(np.argmax(source))
+    if np.any(np.diff(source[:peak + 1]) <= 0) or np.any(np.diff(source[peak:]) >= 0):
+        raise MeasureError("the source does not rise to one peak and then fall")
+    back = [k for k in range(peak, len(source)) if abs(source[k]) <= zero]
+    if not back:
+        raise MeasureError("the source does not return to zero after its peak")
+    upper, lower = table[:peak + 1, 1:].copy(), table[back[0]:, 1:].copy()
+    upper[0, 0] = lower[0, 0] = 0.0
+    return upper, lower
+
+
 def joined_halves(upper, lower, end=SWEEP_END, tolerance=MEET_TOLERANCE):
     """One table rising in vid from the two halves of the threshold sweep.
 
     Each half runs from a balanced source (scale 0) outward to +end or -end,
     with the scale, vid and the outputs as columns. Both must reach their
-    end, and their first rows, solved apart, must agree."""
+    end, and their first rows, solved apart or reached again on the way back
+    from full scale, must agree."""
     for name, half, sign in (("upper", upper, 1), ("lower", lower, -1)):
         if len(half) < 2:
             raise MeasureError(f"the {name} half of the sweep holds fewer than two points")
@@ -773,8 +796,7 @@ def post_tree(folder):
 
 
 def post_thresholds(folder):
-    table = joined_halves(read_table(folder / "thresholds_up.txt", 9),
-                          read_table(folder / "thresholds_down.txt", 9, falling=True))
+    table = joined_halves(*sweep_halves(read_table(folder / "thresholds_sweep.txt", 10)))
     vid, outputs = table[:, 1], table[:, 2:].T
     thresholds = dc_thresholds(vid, outputs)
     offset, step, error = threshold_fit(thresholds)

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 """python3 benches/nodesets.py BENCH SLOW TT FAST OUT.sp
 
-BENCH is convert or thresholds. SLOW, TT and FAST are folders of nominal
+BENCH is convert, the one bench that takes start values. SLOW, TT and FAST are folders of nominal
 runs of that bench made by
 `signoff sim signoff/hubcat.toml BENCH --corner C --samples 0 --out DIR`
 (DIR/spec/BENCH/C). Each run's deck is solved once more, with every slave
@@ -23,12 +23,9 @@ import measure  # noqa: E402
 
 CORNERS = ("slow", "tt", "fast")
 
-# The threshold bench is a DC sweep, which takes no .ic, so its solve adds
-# the convert bench's holds. The convert deck holds these nodes itself.
+# Holds that the solve adds to a bench's deck. The convert deck holds the
+# divider and the slaves by .ic itself.
 HOLDS = {
-    "thresholds": [".ic v(xdut.xclk.ap)={vdd-0.07} v(xdut.xclk.an)={vdd-0.39}",
-                   ".ic v(xdut.xclk.bp)={vdd-0.07} v(xdut.xclk.bn)={vdd-0.39}"]
-                  + [f".ic v(b{k}p)={{vdd-0.92}} v(b{k}n)={{vdd-1.34}}" for k in range(7)],
     "convert": [],
 }
 

@@ -80,13 +80,13 @@ xlat3  outp3 outn3 ckp ckn qp3 qn3 vbs vcc 0 latch
 
 * The summing clamp's servo loops have no stable start in Newton iteration
 * at fast without start values, so its nodes start near their levels.
-.nodeset v(xpre0.catchhi)={vdd-0.30} v(xpre0.catchmid)={vdd-0.93} v(xpre0.catchlo)={vdd-1.55}
-.nodeset v(xpre1.catchhi)={vdd-0.30} v(xpre1.catchmid)={vdd-0.93} v(xpre1.catchlo)={vdd-1.55}
-.nodeset v(xpre2.catchhi)={vdd-0.30} v(xpre2.catchmid)={vdd-0.93} v(xpre2.catchlo)={vdd-1.55}
-.nodeset v(xpre3.catchhi)={vdd-0.30} v(xpre3.catchmid)={vdd-0.93} v(xpre3.catchlo)={vdd-1.55}
-.nodeset v(xpre0.sumcm)={vdd-0.93} v(xpre1.sumcm)={vdd-0.93} v(xpre2.sumcm)={vdd-0.93} v(xpre3.sumcm)={vdd-0.93}
-.nodeset v(xpre0.railb)={vdd-0.82} v(xpre1.railb)={vdd-0.82} v(xpre2.railb)={vdd-0.82} v(xpre3.railb)={vdd-0.82}
-.nodeset v(svo0)={vdd-0.38} v(svo1)={vdd-0.38} v(svo2)={vdd-0.38} v(svo3)={vdd-0.38}
+.nodeset v(xpre0.catchhi)={vdd-0.29} v(xpre0.catchmid)={vdd-0.99} v(xpre0.catchlo)={vdd-1.69}
+.nodeset v(xpre1.catchhi)={vdd-0.29} v(xpre1.catchmid)={vdd-0.99} v(xpre1.catchlo)={vdd-1.69}
+.nodeset v(xpre2.catchhi)={vdd-0.29} v(xpre2.catchmid)={vdd-0.99} v(xpre2.catchlo)={vdd-1.69}
+.nodeset v(xpre3.catchhi)={vdd-0.29} v(xpre3.catchmid)={vdd-0.99} v(xpre3.catchlo)={vdd-1.69}
+.nodeset v(xpre0.sumcm)={vdd-0.99} v(xpre1.sumcm)={vdd-0.99} v(xpre2.sumcm)={vdd-0.99} v(xpre3.sumcm)={vdd-0.99}
+.nodeset v(xpre0.railb)={vdd-0.89} v(xpre1.railb)={vdd-0.89} v(xpre2.railb)={vdd-0.89} v(xpre3.railb)={vdd-0.89}
+.nodeset v(svo0)={vdd-0.60} v(svo1)={vdd-0.60} v(svo2)={vdd-0.60} v(svo3)={vdd-0.60}
 
 .control
 save l2p0 l2n0 outp0 outn0 fbp1 fbn1 fbp2 fbn2 vprb1p#branch vprb1n#branch vprb2p#branch vprb2n#branch

@@ -45,17 +45,22 @@ vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd_logic})
 
 xdut inp inn clkp clkn iref rst_n de0 de1 de2 do0 do1 do2 lane_clk vcc vdd 0 hubcat
 
-* Nodeset the divider and the slave latches on one side. At ff and -40 C the
-* operating point fails every stepping method with nodesets and with .ic alike.
-.nodeset v(xdut.xfront.xclk.ap)={vdd-0.07} v(xdut.xfront.xclk.an)={vdd-0.39}
-.nodeset v(xdut.xfront.xclk.bp)={vdd-0.07} v(xdut.xfront.xclk.bn)={vdd-0.39}
-.nodeset v(xdut.b0p)={vdd-0.94} v(xdut.b0n)={vdd-1.32}
-.nodeset v(xdut.b1p)={vdd-0.94} v(xdut.b1n)={vdd-1.32}
-.nodeset v(xdut.b2p)={vdd-0.94} v(xdut.b2n)={vdd-1.32}
-.nodeset v(xdut.b3p)={vdd-0.94} v(xdut.b3n)={vdd-1.32}
-.nodeset v(xdut.b4p)={vdd-0.94} v(xdut.b4n)={vdd-1.32}
-.nodeset v(xdut.b5p)={vdd-0.94} v(xdut.b5n)={vdd-1.32}
-.nodeset v(xdut.b6p)={vdd-0.94} v(xdut.b6n)={vdd-1.32}
+* Start the divider and every slave decided, held by an .ic through the
+* operating point as in the converter bench. With nodesets alone the
+* operating point at ss, 3.465 V and 85 C settled on the divider's balanced
+* state, and the transient stopped at 0.2 ns as it left it.
+.ic v(xdut.xfront.xclk.ap)={vdd-0.07} v(xdut.xfront.xclk.an)={vdd-0.39}
+.ic v(xdut.xfront.xclk.bp)={vdd-0.07} v(xdut.xfront.xclk.bn)={vdd-0.39}
+.ic v(xdut.b0p)={vdd-0.94} v(xdut.b0n)={vdd-1.32}
+.ic v(xdut.b1p)={vdd-0.94} v(xdut.b1n)={vdd-1.32}
+.ic v(xdut.b2p)={vdd-0.94} v(xdut.b2n)={vdd-1.32}
+.ic v(xdut.b3p)={vdd-0.94} v(xdut.b3n)={vdd-1.32}
+.ic v(xdut.b4p)={vdd-0.94} v(xdut.b4n)={vdd-1.32}
+.ic v(xdut.b5p)={vdd-0.94} v(xdut.b5n)={vdd-1.32}
+.ic v(xdut.b6p)={vdd-0.94} v(xdut.b6n)={vdd-1.32}
+
+* start values of the converter bench for every named npn13G2 terminal
+.include convert_nodesets.sp
 
 .control
 * Keep the terminals of every npn13G2 and no inner node of the kit's devices

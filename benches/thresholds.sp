@@ -17,9 +17,13 @@ HUBCAT thresholds bench
 vcc  vcc  0 {vdd}
 iref vcc  iref 100u
 
-* differential source, 50 ohm a side; vhalf is half the source difference
+* differential source, 50 ohm a side. vhalf, half the source difference,
+* follows vctl up from zero to 0.2 V, back through zero and on to -0.2 V,
+* so that both halves of the sweep start from the balanced input and one
+* operating point serves them.
 vcm  cm 0 {cmsrc}
-vhalf sp cm dc 0
+vctl ctl 0 dc 0
+bhalf sp cm v = v(ctl) <= 0.2 ? v(ctl) : 0.4 - v(ctl)
 esn  sn cm sp cm -1
 rsp  sp inp 50
 rsn  sn inn 50
@@ -45,35 +49,25 @@ xe6 b6p b6n t6 vbs vcc vdd 0 ecl2cmos
 xel lckp lckn tl vbs vcc vdd 0 ecl2cmos
 vdd vdd 0 {vdd_logic}
 
-* Weak pulls lean every slave and the divider towards one side, but a DC
-* analysis takes no .ic and can still settle on a balanced slave. The
-* nodesets start them decided, at the levels of a held operating point.
-* They are start values only: every run still steps gmin, and about one
-* run in ten still falls through every stepping method, which start values
-* move from one run to another without curing.
-rpull0 vcc b0p 100k
-rpull1 vcc b1p 100k
-rpull2 vcc b2p 100k
-rpull3 vcc b3p 100k
-rpull4 vcc b4p 100k
-rpull5 vcc b5p 100k
-rpull6 vcc b6p 100k
-rpulll vcc lckp 100k
+* No start values. Every npn13G2 of a fully switched pair sits some 0.35 V
+* under its partner's Vbe, and at ff and 85 C the kit's model reaches no
+* direct operating point under about 0.47 V of Vbe even for one device
+* between ideal sources, so the operating point steps gmin at slow and fast
+* whatever the start. Nodesets taken from a solved operating point made
+* that stepping four times slower at fast (35 s without, 150 s with). The
+* stepping can leave a slave balanced; a slave holds with its data pair
+* off, so its state does not load the masters whose outputs are measured.
 
-.include thresholds_nodesets.sp
-
-* Each half of the sweep starts from the balanced input and moves outward,
-* because the first point of a DC sweep is solved as an operating point,
-* and from full-scale overload it fell through every stepping method.
 .control
-save v(inp) v(inn)
+save v(inp) v(inn) v(sp) v(cm)
 + v(xdut.xs0.xlat_mp) v(xdut.xs0.xlat_mn) v(xdut.xs1.xlat_mp) v(xdut.xs1.xlat_mn)
 + v(xdut.xs2.xlat_mp) v(xdut.xs2.xlat_mn) v(xdut.xs3.xlat_mp) v(xdut.xs3.xlat_mn)
 + v(xdut.xs4.xlat_mp) v(xdut.xs4.xlat_mn) v(xdut.xs5.xlat_mp) v(xdut.xs5.xlat_mn)
 + v(xdut.xs6.xlat_mp) v(xdut.xs6.xlat_mn)
 set wr_singlescale
 
-dc vhalf 0 0.2 2m
+dc vctl 0 0.6 10m
+let vh = v(sp) - v(cm)
 let vid = v(inp) - v(inn)
 let m0 = v(xdut.xs0.xlat_mp) - v(xdut.xs0.xlat_mn)
 let m1 = v(xdut.xs1.xlat_mp) - v(xdut.xs1.xlat_mn)
@@ -82,18 +76,7 @@ let m3 = v(xdut.xs3.xlat_mp) - v(xdut.xs3.xlat_mn)
 let m4 = v(xdut.xs4.xlat_mp) - v(xdut.xs4.xlat_mn)
 let m5 = v(xdut.xs5.xlat_mp) - v(xdut.xs5.xlat_mn)
 let m6 = v(xdut.xs6.xlat_mp) - v(xdut.xs6.xlat_mn)
-wrdata thresholds_up.txt vid m0 m1 m2 m3 m4 m5 m6
-
-dc vhalf 0 -0.2 -2m
-let vid = v(inp) - v(inn)
-let m0 = v(xdut.xs0.xlat_mp) - v(xdut.xs0.xlat_mn)
-let m1 = v(xdut.xs1.xlat_mp) - v(xdut.xs1.xlat_mn)
-let m2 = v(xdut.xs2.xlat_mp) - v(xdut.xs2.xlat_mn)
-let m3 = v(xdut.xs3.xlat_mp) - v(xdut.xs3.xlat_mn)
-let m4 = v(xdut.xs4.xlat_mp) - v(xdut.xs4.xlat_mn)
-let m5 = v(xdut.xs5.xlat_mp) - v(xdut.xs5.xlat_mn)
-let m6 = v(xdut.xs6.xlat_mp) - v(xdut.xs6.xlat_mn)
-wrdata thresholds_down.txt vid m0 m1 m2 m3 m4 m5 m6
+wrdata thresholds_sweep.txt vh vid m0 m1 m2 m3 m4 m5 m6
 
 rusage time
 .endc

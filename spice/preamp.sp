@@ -270,14 +270,14 @@ XDCL     catchmid catchmid catchlo  VSS      npn13G2 Nx=4 selft=0
 
 * servo: catchmid against sumcm, driving the catchlo follower. Its output
 * leaves as SVO and comes back as SVI, so that a testbench can open the loop
-* as it opens Rf at RFP and RFN. Both pair collectors sit 0.5 V under VCC,
-* which keeps every Vce under 1.5 V and every Vbc reverse, so SVI is taken
-* down 0.5 V again by XRSH1-2 to the follower's base.
+* as it opens Rf at RFP and RFN. Both pair collectors sit about 0.6 V under
+* VCC, which keeps every Vce under 1.5 V and every Vbc reverse, so SVI is
+* taken down 0.3 V again by XRSH1-2 to the follower's base.
 XQVA     svoa     sumcm    servot   VSS      npn13G2 Nx=1 selft=0     ; 100 uA a side
 XQVB     SVO      catchmid servot   VSS      npn13G2 Nx=1 selft=0
-XRVA1    VCC      svoa1    VSS      rppd w=1u l=9.29u b=0     ; 2.5 kohm unit, 0.5 V
-XRVA2    svoa1    svoa     VSS      rppd w=1u l=9.29u b=0
-XRVB     VCC      SVO      VSS      rppd w=1u l=7.95u b=0     ; 2.15 kohm, balances the pair with XQSH's current
+XRVA1    VCC      svoa1    VSS      rppd w=1u l=11.2u b=0     ; 3 kohm unit, 0.6 V
+XRVA2    svoa1    svoa     VSS      rppd w=1u l=11.2u b=0
+XRVB     VCC      SVO      VSS      rppd w=1u l=11.38u b=0    ; 3.05 kohm, balances the pair with XQSH's current
 XRVT     servot   servos   VSS      rppd w=1u l=8.34u b=0     ; 2.25 kohm, sink Vce 0.3 to 1.5 V
 XQVT1    servos   VBQ      evt1     VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
 XRVT1    evt1     VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
@@ -285,11 +285,11 @@ XQVT2    servos   VBQ      evt2     VSS      npn13G2 Nx=1 selft=0
 XRVT2    evt2     VSS      VSS      rppd w=1u l=1.7u b=0
 
 * level shift to the follower
-XRSH1    SVI      svi1     VSS      rppd w=1u l=9.29u b=0     ; 2.5 kohm unit, 0.5 V
-XRSH2    svi1     railb    VSS      rppd w=1u l=9.29u b=0
+XRSH1    SVI      svi1     VSS      rppd w=1u l=5.48u b=0     ; 1.5 kohm unit, 0.3 V
+XRSH2    svi1     railb    VSS      rppd w=1u l=5.48u b=0
 XDSH     railb    railb    shd      VSS      npn13G2 Nx=1 selft=0     ; sink Vce 0.3 to 1.5 V
-XRSD1    shd      shd1     VSS      rppd w=1u l=9.29u b=0
-XRSD2    shd1     shs      VSS      rppd w=1u l=9.29u b=0
+XRSD1    shd      shd1     VSS      rppd w=1u l=11.2u b=0     ; 3 kohm unit, 0.6 V
+XRSD2    shd1     shs      VSS      rppd w=1u l=11.2u b=0
 XQSH     shs      VBQ      esh      VSS      npn13G2 Nx=1 selft=0     ; sink unit, 100 uA
 XRSHE    esh      VSS      VSS      rppd w=1u l=1.7u b=0      ; 505 ohm, 50 mV
 

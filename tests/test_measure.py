@@ -238,11 +238,19 @@ class ThresholdHalves(unittest.TestCase):
     def write(self, folder, name, table):
         np.savetxt(Path(folder) / name, table)
 
-    def post(self, upper, lower):
+    def sweep(self, step=0.01, end=measure.SWEEP_END):
+        """The bench's one sweep: up to +end, back through zero, on to -end."""
+        control = np.arange(0, 3 * end + step / 2, step)
+        source = np.where(control <= end + 1e-12, control, 2 * end - control)
+        vid = 0.98 * source
+        # the masters reach full swing some 40 mV from their thresholds
+        outputs = [0.3 * np.tanh((vid - level) / 0.02) for level in self.TRUTH]
+        return np.column_stack([control, source, vid] + outputs)
+
+    def post(self, table):
         with tempfile.TemporaryDirectory() as folder:
-            for name, table in (("thresholds_up.txt", upper), ("thresholds_down.txt", lower)):
-                if table is not None:
-                    self.write(folder, name, table)
+            if table is not None:
+                self.write(folder, "thresholds_sweep.txt", table)
             Path(folder, "run.log").write_text("Using KLU\n")
             os.environ["SIGNOFF_DIR"] = folder
             out, err = io.StringIO(), io.StringIO()
@@ -250,30 +258,60 @@ class ThresholdHalves(unittest.TestCase):
                 status = measure.main(["measure.py", "thresholds"])
             return status, out.getvalue()
 
+    def test_sweep_splits_at_its_peak_and_its_return(self):
+        upper, lower = measure.sweep_halves(self.sweep())
+        self.assertEqual(len(upper), 21)
+        self.assertEqual(len(lower), 21)
+        self.assertEqual(upper[0, 0], 0)
+        self.assertEqual(lower[0, 0], 0)
+        self.assertAlmostEqual(upper[-1, 0], measure.SWEEP_END)
+        self.assertAlmostEqual(lower[-1, 0], -measure.SWEEP_END)
+        self.assertTrue(np.all(np.diff(lower[:, 1]) < 0))
+
+    def test_sweep_from_full_scale_fails(self):
+        table = self.sweep()
+        table[:, 1:] = table[::-1, 1:]
+        with self.assertRaises(measure.MeasureError):
+            measure.sweep_halves(table)
+
+    def test_sweep_that_never_returns_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.sweep_halves(self.sweep()[:30])
+
+    def test_sweep_with_a_bump_fails(self):
+        table = self.sweep()
+        table[5, 1] = table[4, 1]
+        with self.assertRaises(measure.MeasureError):
+            measure.sweep_halves(table)
+
+    def test_hysteresis_at_zero_fails(self):
+        # outputs that stay 5 mV apart once the sweep has been to full scale
+        table = self.sweep()
+        table[21:, 3:] += 0.005
+        with self.assertRaises(measure.MeasureError):
+            measure.joined_halves(*measure.sweep_halves(table))
+
+    def test_post_of_the_bench_sweep(self):
+        status, out = self.post(self.sweep())
+        self.assertEqual(status, 0, out)
+        found = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("threshold")]
+        self.assertLess(np.max(np.abs(np.array(found) / 1e3 - self.TRUTH)), 2e-4)
+        lsb = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("lsb_mv")]
+        self.assertAlmostEqual(lsb[0], 50.0, delta=0.05)
+
+    def test_post_of_a_missing_or_garbled_sweep_fails(self):
+        status, out = self.post(None)
+        self.assertEqual(status, 1)
+        garbled = self.sweep()[:, :9]
+        status, out = self.post(garbled)
+        self.assertEqual(status, 1)
+        self.assertIn("columns", out)
+
     def test_joined_rises_through_zero_once(self):
         table = measure.joined_halves(self.half(1), self.half(-1))
         self.assertEqual(len(table), 2 * 101 - 1)
         self.assertEqual(np.count_nonzero(table[:, 0] == 0), 1)
         self.assertTrue(np.all(np.diff(table[:, 1]) > 0))
-
-    def test_post_finds_every_threshold(self):
-        status, out = self.post(self.half(1), self.half(-1))
-        self.assertEqual(status, 0, out)
-        found = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("threshold")]
-        self.assertLess(np.max(np.abs(np.array(found) / 1e3 - self.TRUTH)), 1e-4)
-        self.assertIn("lsb_mv = 50.000", out)
-        self.assertIn("op_stepping = 0", out)
-
-    def test_missing_half_fails(self):
-        for upper, lower in ((self.half(1), None), (None, self.half(-1))):
-            status, out = self.post(upper, lower)
-            self.assertEqual(status, 1)
-            self.assertIn("Error", out)
-
-    def test_short_half_fails(self):
-        status, out = self.post(self.half(1), self.half(-1)[:60])
-        self.assertEqual(status, 1)
-        self.assertIn("stops at", out)
 
     def test_halves_that_do_not_meet_fail(self):
         lower = self.half(-1)

@@ -41,13 +41,13 @@ class Inputs(unittest.TestCase):
         with redirect_stderr(io.StringIO()):
             self.assertEqual(nodesets.main(["nodesets.py", "one"]), 2)
             self.assertEqual(nodesets.main(["nodesets.py", "power", "a", "b", "c", "out.sp"]), 2)
+            self.assertEqual(nodesets.main(["nodesets.py", "thresholds", "a", "b", "c", "out.sp"]), 2)
 
     def test_unnamed_and_held_nodes_are_left_out(self):
         self.assertTrue(nodesets.named("xdut.xfront.xs0.xpre_suma", "convert"))
         self.assertFalse(nodesets.named("xdut.xfront.xs0.emitter___", "convert"))
         self.assertFalse(nodesets.named("xdut.xfront.xs2.net_61_86_235_02", "convert"))
         self.assertFalse(nodesets.named("xdut.b3p", "convert"))
-        self.assertTrue(nodesets.named("b3p", "thresholds"))
 
 
 if __name__ == "__main__":
