@@ -12,7 +12,7 @@ HUBCAT design review table
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second reading of the plan added R13 to R16, and
 a review of the first-cut circuit against its netlists and sign-off logs added
-R17 to R24. The
+R17 to R24, and a review of the drawn converter added R25 to R31. The
 table gives each failing case, its severity, the fix and the test or run that
 covers it. A row that is not measured yet is marked pending, and stands in
 signoff/pending.
@@ -221,3 +221,77 @@ signoff/pending.
        run on KLU with xtrtol = 7. .ci/run prints its wall time and the CPU
        time of every child process.
      - .ci/run output (CI CPU time under 200 minutes)
+   * - R25
+     - high
+     - Every wire of the drawn slice is 0.3 um wide, the VSS and VCC trunks
+       included (about 100 and 75 ohm for some 7 mA), with single vias on
+       current paths; the far latch sinks sit some 0.3 V above the VSS pin.
+     - Pending: supply straps on the thick metals with via arrays, sized
+       from the schematic's branch currents, come with the redrawn slice.
+     - Pending (slice_straps in signoff/pending): a check of the drawn
+       widths against the currents, passing on the slice and failing on a
+       narrow copy
+   * - R26
+     - high
+     - The zero-biased summing clamp needs 0.8 V before it conducts, so an
+       outer comparator's crossing delay depends on its overdrive (58 ps
+       against 88 to 102 ps) and the outer thresholds move outward at
+       968.75 MHz.
+     - Forward-biased catches (followers on a diode stack with a few uA of
+       keep-alive) hold each summing node near its common mode, set by a
+       servo with its own loop-gain probe in the preamp testbench; keep-alive
+       resistors in every switched tail of the latches and the divider.
+     - Overload bench on the extracted slices: summing_swing (at most
+       0.2 V) and delay_spread (at most 5 ps, pending after three recorded
+       attempts, runs/2026-12-23-overload-attempts.md); servo_stability;
+       enob_stretch (2.919, 2.978 and 2.685 bit at tt, slow and fast,
+       convert bench on the circuit of commit 9cc212c: missed at fast)
+   * - R27
+     - high
+     - Regeneration at ss, 3.135 V and 85 C reaches 147.4 ps on the outer
+       slice and 150.9 ps on the centre slice, and the row reads the outer
+       slice alone.
+     - Slave loads without capacitors, a lower master follower shift and a
+       keep-alive in each clocked pair; the regen bench clocks all seven
+       slices through the clock spine and reports the slower of the outer
+       and centre slices.
+     - regeneration row at every corner; 105.9 ps on the worse slice at ss,
+       3.135 V and 85 C (runs/2026-12-23-latch-attempts.md)
+   * - R28
+     - medium
+     - Every lost threshold run stopped at the first sweep point,
+       full-scale overload at vhalf = -0.2 V.
+     - One operating point at the balanced input and one sweep up to
+       +0.2 V, back through zero and down to -0.2 V, split into two halves
+       that must agree at zero (benches/thresholds.sp, sweep_halves in
+       benches/measure.py with its unit tests).
+     - threshold_error and threshold_lsb: 89 of 90 samples measured, worst
+       0.236 LSB at fast; slow sample 17 ran past its time-out in gmin
+       stepping, so threshold_error and op_thresholds stay pending
+       (runs/2026-12-23-mismatch.md, runs/2026-12-23-operating-point-attempts.md)
+   * - R29
+     - medium
+     - start_split read the .ic values at the first time point and could
+       not fail.
+     - The split is read at 0.2 ns, after the .ic is released and before
+       the first clock edge.
+     - Unit test with a record whose split collapses after the first point;
+       start_split row, 254.7 to 294.5 mV over the corners (convert bench,
+       circuit of commit 9cc212c)
+   * - R30
+     - low
+     - The bias bench loaded VBQ with two thirds of the converter's sink
+       units.
+     - The bias bench loads VBQ and VBS with the converter's own unit
+       counts (606 and 289 units).
+     - bias_stability at every corner
+   * - R31
+     - high
+     - The drawing costs the converter 0.15 to 0.28 bit: nets cross the
+       whole 399 um height of the slice (43 to 46 fF on the level-2
+       emitters, 22 fF on each summing node).
+     - Pending: a floorplan that follows the signal comes with the redrawn
+       slice.
+     - Pending (slice_floorplan in signoff/pending): convert and
+       enob_stretch on the new extraction, with the schematic-against-
+       extraction ENOB difference at tt

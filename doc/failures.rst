@@ -574,3 +574,30 @@ of a fix that a row holds are those of the sign-off run named in the README.
      - Start values for every named npn13G2 terminal from the held
        operating point at slow, tt and fast (benches/convert_nodesets.sp,
        written by benches/nodesets.py).
+   * - preamp summing clamp servo
+     - With 2.5 kohm collector loads the servo pair reached 1.504 V of Vce
+       at 3.465 V and -40 C (XQVA at fast, XQVB at slow), against 1.5 V.
+     - 3 kohm units (0.6 V under VCC) on both collectors, and the level
+       shift to the rail follower cut from 0.5 to 0.3 V, so that the rail
+       stays where it was. The stress runs then give at most 1.456 V
+       (signoff sim stress at every corner and temperature, extracted
+       slices, commit 9cc212c).
+   * - stress bench
+     - At ss, 3.465 V and 85 C the transient stopped at 0.203 ns with
+       "Timestep too small" at the divider. The bench's nodesets still
+       carried the divider levels of the older clock buffer, and its
+       operating point left the divider balanced (all four outputs at
+       3.118 V); the step collapsed as the divider left that state.
+     - The stress bench holds the divider and the slaves by .ic through the
+       operating point and takes the convert bench's start values, as the
+       convert bench does.
+   * - threshold bench
+     - Start values for every named npn13G2 terminal did not give a direct
+       operating point at slow or fast, and at fast made the true gmin
+       stepping four times slower (150 s against 37 s without them). At ff
+       and 85 C the kit's npn13G2 needs about 0.48 V of Vbe for a direct
+       operating point even alone, and the off device of a switched pair
+       sits near 0.40 V (runs/2026-12-23-operating-point-attempts.md).
+     - No start values; one operating point at the balanced input, and one
+       sweep up to +0.2 V, back through zero and down to -0.2 V in 10 mV
+       steps, from which both halves are taken.
