@@ -9,6 +9,11 @@ HUBCAT tree testbench
 .include ../spice/ladder.sp
 .include ../spice/bias.sp
 
+* KLU: with the sparse solver the operating point of the seven slices
+* stopped in dynamic gmin stepping at tt and slow ("Pivot ... not found")
+* and passed its time-out; with KLU it steps once and completes in 5 to 13 s.
+.option klu
+
 .param vdd=3.3 vdd_logic=1.2
 
 * ---------------------------------------------------------------- sources
