@@ -87,6 +87,24 @@ Xs4  l1p4 l1n4 tp1 tm1 ckp ckn b4p b4n vbq vbs vcc 0 slice
 Xs5  l1p5 l1n5 tp2 tm2 ckp ckn b5p b5n vbq vbs vcc 0 slice
 Xs6  l1p6 l1n6 tp3 tm3 ckp ckn b6p b6n vbq vbs vcc 0 slice
 
+* Start values on the summing clamp's stack, servo and rail nodes, as in the
+* preamp testbench. Without them a tree whose level-1 followers sit 220 ohm
+* off the spine (the planted fault) reached no operating point at fast.
+.nodeset v(xs0.xpre_catchhi)={vdd-0.29} v(xs0.xpre_catchmid)={vdd-0.99} v(xs0.xpre_catchlo)={vdd-1.69}
+.nodeset v(xs0.xpre_sumcm)={vdd-0.99} v(xs0.xpre_railb)={vdd-0.89} v(xs0.servo)={vdd-0.60}
+.nodeset v(xs1.xpre_catchhi)={vdd-0.29} v(xs1.xpre_catchmid)={vdd-0.99} v(xs1.xpre_catchlo)={vdd-1.69}
+.nodeset v(xs1.xpre_sumcm)={vdd-0.99} v(xs1.xpre_railb)={vdd-0.89} v(xs1.servo)={vdd-0.60}
+.nodeset v(xs2.xpre_catchhi)={vdd-0.29} v(xs2.xpre_catchmid)={vdd-0.99} v(xs2.xpre_catchlo)={vdd-1.69}
+.nodeset v(xs2.xpre_sumcm)={vdd-0.99} v(xs2.xpre_railb)={vdd-0.89} v(xs2.servo)={vdd-0.60}
+.nodeset v(xs3.xpre_catchhi)={vdd-0.29} v(xs3.xpre_catchmid)={vdd-0.99} v(xs3.xpre_catchlo)={vdd-1.69}
+.nodeset v(xs3.xpre_sumcm)={vdd-0.99} v(xs3.xpre_railb)={vdd-0.89} v(xs3.servo)={vdd-0.60}
+.nodeset v(xs4.xpre_catchhi)={vdd-0.29} v(xs4.xpre_catchmid)={vdd-0.99} v(xs4.xpre_catchlo)={vdd-1.69}
+.nodeset v(xs4.xpre_sumcm)={vdd-0.99} v(xs4.xpre_railb)={vdd-0.89} v(xs4.servo)={vdd-0.60}
+.nodeset v(xs5.xpre_catchhi)={vdd-0.29} v(xs5.xpre_catchmid)={vdd-0.99} v(xs5.xpre_catchlo)={vdd-1.69}
+.nodeset v(xs5.xpre_sumcm)={vdd-0.99} v(xs5.xpre_railb)={vdd-0.89} v(xs5.servo)={vdd-0.60}
+.nodeset v(xs6.xpre_catchhi)={vdd-0.29} v(xs6.xpre_catchmid)={vdd-0.99} v(xs6.xpre_catchlo)={vdd-1.69}
+.nodeset v(xs6.xpre_sumcm)={vdd-0.99} v(xs6.xpre_railb)={vdd-0.89} v(xs6.servo)={vdd-0.60}
+
 .save v(xs3.l2p) v(xs3.l2n)
 
 .control
