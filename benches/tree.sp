@@ -11,7 +11,8 @@ HUBCAT tree testbench
 
 * KLU: with the sparse solver the operating point of the seven slices
 * stopped in dynamic gmin stepping at tt and slow ("Pivot ... not found")
-* and passed its time-out; with KLU it steps once and completes in 5 to 13 s.
+* and passed its time-out; with KLU and the start values below it completes
+* at every corner, through gmin stepping (10 s at tt, 41 s at fast).
 .option klu
 
 .param vdd=3.3 vdd_logic=1.2

@@ -601,3 +601,17 @@ of a fix that a row holds are those of the sign-off run named in the README.
      - No start values; one operating point at the balanced input, and one
        sweep up to +0.2 V, back through zero and down to -0.2 V in 10 mV
        steps, from which both halves are taken.
+   * - tree bench
+     - With the revised slice the seven-slice operating point stopped in
+       dynamic gmin stepping at tt and slow under the sparse solver ("Pivot
+       ... not found") and passed the 30-minute time-out in the clean-clone
+       run of commit 3cb631d; with KLU alone the planted follower fault
+       reached no operating point at fast, so the fault could not fail its
+       row.
+     - KLU and start values on the clamp, servo and rail nodes of every
+       slice. signoff sim tree then gave 17.1 to 22.7 GHz, and the planted
+       fault 1.24 to 1.59 GHz at every corner.
+   * - power bench
+     - The transient operating point failed at tt (timestep too small) in
+       the clean-clone run of commit 3cb631d.
+     - Not mended; hubcat:spec:power stands in signoff/pending.
