@@ -151,10 +151,12 @@ clean:
 # make plots reruns the tree at every corner and the converter at tt, records
 # both under runs/ and draws the PNGs of doc/. make datasheet reruns nothing;
 # it reads DATASHEET_TABLE (signoff's spec/table.md, or a record under runs/),
-# the latest records and the committed PNGs.
+# the latest records and the committed PNGs. DATASHEET_COMMIT names the commit
+# that the sign-off run of DATASHEET_TABLE simulated (by default the checkout's).
 
-PLOTS           := build/plots
-DATASHEET_TABLE ?= build/signoff/hubcat/spec/table.md
+PLOTS            := build/plots
+DATASHEET_TABLE  ?= build/signoff/hubcat/spec/table.md
+DATASHEET_COMMIT ?=
 
 .PHONY: plots datasheet
 
@@ -170,4 +172,4 @@ plots: rtl extract
 	$(PYTHON) benches/plots.py thresholds $$(ls runs/*-mismatch.md | tail -n 1) doc/threshold_errors.png
 
 datasheet:
-	$(PYTHON) benches/datasheet.py $(DATASHEET_TABLE) doc/datasheet.rst
+	$(PYTHON) benches/datasheet.py $(DATASHEET_TABLE) doc/datasheet.rst $(DATASHEET_COMMIT)

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------
 # datasheet.py    HUBCAT datasheet from sign-off tables and run records
 # ----------------------------------------------------------------------
-"""python3 benches/datasheet.py TABLE OUT.rst
+"""python3 benches/datasheet.py TABLE OUT.rst [COMMIT]
 
 TABLE is signoff's spec/table.md (build/signoff/hubcat/spec/table.md after
 signoff run), a spec folder holding it, or a record under runs/ whose first
-section is such a table."""
+section is such a table. COMMIT is the commit that the sign-off run simulated
+(by default the checkout's); a record names its own."""
 
 import re
 import subprocess
@@ -21,6 +22,16 @@ RUNS = ROOT / "runs"
 DOC = ROOT / "doc"
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 CORNERS = ["tt", "slow", "fast"]
+# The drawn slice: its netlists and its layout script.
+SLICE_SOURCES = ["spice/slice.sp", "spice/tree_l2.sp", "spice/preamp.sp", "spice/latch.sp", "layout/slice.py"]
+# Rows that have left signoff/pending since an earlier run, with the record that measured them.
+LEFT_PENDING = {
+    "vce_stress": "all six stress runs are measured on the revised slice, 1.464 V at most at fast and 85 C "
+                  "(runs/2026-12-23-latch-attempts.md, section 5)",
+    "sink_vce_cold": "0.2751 V on the revised slice at slow, 3.135 V and -40 C with the input common mode at "
+                     "its low edge (runs/2026-12-23-latch-attempts.md, section 5)",
+    "threshold_lsb": "47.332 to 52.956 mV on the revised slice (runs/2026-12-23-mismatch.md, section 1)",
+}
 
 
 class DatasheetError(Exception):
@@ -68,10 +79,44 @@ def record_section(text, number):
 def record_origin(text):
     """Title and commit of a run record, as 'corners run of 2026-12-22, commit 6912faf'."""
     title = re.match(r"# (.+?)\s*$", text, re.M)
+    if not title:
+        raise DatasheetError("the record names no title")
+    return f"{title[1]}, commit {record_commit(text)}"
+
+
+def record_commit(text):
+    """Commit that a run record was made on, as its header names it."""
     commit = re.search(r"on commit ([\w-]+)", text)
-    if not title or not commit:
-        raise DatasheetError("the record names no title or commit")
-    return f"{title[1]}, commit {commit[1]}"
+    if not commit:
+        raise DatasheetError("the record names no commit")
+    return commit[1]
+
+
+def record_view(text):
+    """What the slice instances of a run record simulate, from its header."""
+    header = " ".join(text.split("## ")[0].split())
+    if "The slice instances are its extraction" in header:
+        return "extracted slice"
+    if "from the schematic" in header:
+        return "schematic"
+    raise DatasheetError("the record's header says neither extraction nor schematic")
+
+
+def slice_revised_since(commit, root=ROOT, sources=SLICE_SOURCES):
+    """Whether the slice's netlists or layout script in the checkout differ from those of a commit."""
+    base = commit.removesuffix("-dirty")
+    found = subprocess.run(["git", "diff", "--quiet", base, "--", *sources], cwd=root,
+                           capture_output=True, text=True)
+    if found.returncode not in (0, 1):
+        raise DatasheetError(f"git cannot compare the slice with commit {commit}: {found.stderr.strip()[:120]}")
+    return found.returncode == 1
+
+
+def since(commit, what):
+    """Sentence that says a run's figures describe the earlier slice, or nothing."""
+    if not slice_revised_since(commit):
+        return ""
+    return f"The slice has been revised since commit {commit.removesuffix('-dirty')}, so {what} the earlier slice."
 
 
 def record_figures(text, bench, figure):
@@ -90,17 +135,40 @@ def latest_record(kind):
     return records[-1]
 
 
-def load_config(path=CONFIG):
-    """Specification rows and benches of a configuration and what it includes."""
-    specs, benches, pending = [], {}, [Path(path)]
+def git_text(commit, relative, root=ROOT):
+    """A file of the project as it stood at a commit."""
+    found = subprocess.run(["git", "show", f"{commit.removesuffix('-dirty')}:{relative}"], cwd=root,
+                           capture_output=True, text=True)
+    if found.returncode != 0:
+        raise DatasheetError(f"git has no {relative} at commit {commit}: {found.stderr.strip()[:120]}")
+    return found.stdout
+
+
+def is_checkout(commit, root=ROOT):
+    """Whether a commit is the one checked out."""
+    def resolve(name):
+        found = subprocess.run(["git", "rev-parse", "--verify", "--quiet", f"{name}^{{commit}}"], cwd=root,
+                               capture_output=True, text=True)
+        if found.returncode != 0:
+            raise DatasheetError(f"git knows no commit {name}")
+        return found.stdout.strip()
+    return resolve(commit.removesuffix("-dirty")) == resolve("HEAD")
+
+
+def load_config(path=CONFIG, commit=None):
+    """Specification rows and benches of a configuration and what it includes, from the
+    checkout or, given a commit, as they stood at that commit. Each bench with a deck
+    carries the deck's text."""
+    read = (lambda relative: git_text(commit, relative)) if commit else \
+           (lambda relative: read_text(ROOT / relative))
+    specs, benches, pending = [], {}, [Path(path).resolve().relative_to(ROOT).as_posix()]
     while pending:
-        source = pending.pop(0)
-        with open(source, "rb") as handle:
-            config = tomllib.load(handle)
+        config = tomllib.loads(read(pending.pop(0)))
         specs += config.get("spec", [])
-        benches.update({bench["name"]: bench for bench in config.get("bench", [])})
+        for bench in config.get("bench", []):
+            benches[bench["name"]] = dict(bench, deck_text=read(bench["deck"])) if "deck" in bench else bench
         include = config.get("include")
-        pending += [ROOT / name for name in ([include] if isinstance(include, str) else include or [])]
+        pending += [include] if isinstance(include, str) else include or []
     return specs, benches
 
 
@@ -121,7 +189,7 @@ def bench_source(bench):
     if bench is None:
         return "bench not built"
     if "deck" in bench:
-        deck = read_text(ROOT / bench["deck"])
+        deck = bench.get("deck_text") or read_text(ROOT / bench["deck"])
         if re.search(r"^\s*\.include\s+\S*hubcat\.sp", deck, re.M | re.I) or \
            re.search(r"^x\S*\s.*\sslice\s*$", deck, re.M | re.I):
             return "extracted slice"
@@ -143,8 +211,10 @@ def status_of(row):
     return word, stretch
 
 
-def results(table_rows, specs, benches, reasons):
-    """One entry for every specification row: figure, limit, corner, source and status."""
+def results(table_rows, specs, benches, reasons, later=(), later_benches=None):
+    """One entry for every specification row of the run's configuration: figure, limit,
+    corner, source and status; then one for each row of `later`, added to the
+    configuration since the run."""
     by_text = {}
     for spec in specs:
         by_text[spec.get("about", spec["name"])] = spec
@@ -171,9 +241,19 @@ def results(table_rows, specs, benches, reasons):
             if reason is None:
                 reason = "stretch row, which gates nothing" if entry["stretch"] else \
                          "the run did not include this row" if entry["status"] == "not in this run" else \
-                         "no pending row"
+                         "; ".join(["no longer in signoff/pending"] +
+                                   [LEFT_PENDING[name] for name in [spec["name"]] if name in LEFT_PENDING])
             entry["reason"] = cite_records(reason)
+        elif f"hubcat:spec:{spec['name']}" in reasons:
+            entry["reason"] = cite_records(reasons[f"hubcat:spec:{spec['name']}"])
         entries.append(entry)
+    for spec in later:
+        bench = (later_benches or {}).get(spec["figure"].split(".")[0])
+        reason = reasons.get(f"hubcat:spec:{spec['name']}", "not in signoff/pending now")
+        entries.append({"name": spec["name"], "about": spec.get("about", spec["name"]), "unit": spec.get("unit", ""),
+                        "source": bench_source(bench), "stretch": bool(spec.get("stretch")),
+                        "limit": limit_text(spec), "worst": "", "where": "", "status": "added since",
+                        "reason": cite_records(reason)})
     return entries
 
 
@@ -192,7 +272,7 @@ def cite_records(text):
 
 def paragraph(*sentences):
     """Sentences joined and wrapped at 80 columns, then a blank line."""
-    return textwrap.wrap(" ".join(sentences), 80) + [""]
+    return textwrap.wrap(" ".join(sentence for sentence in sentences if sentence), 80) + [""]
 
 
 def limit_text(spec):
@@ -223,33 +303,33 @@ def commit():
                           capture_output=True, text=True).stdout.strip() or "unknown"
 
 
-def table_origin(path):
-    """Rows and the name of the run that made them."""
+def table_origin(path, run_commit=None):
+    """Rows, the name of the run that made them and the commit it simulated."""
     path = Path(path)
     if path.is_dir():
         path = path / "table.md"
     text = read_text(path)
     if text.startswith("# "):
-        return parse_table(record_section(text, 1)), f"the {record_origin(text)}"
-    relative = path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path.name
-    return parse_table(text), f"the signoff run whose table is {relative} (read at commit {commit()})"
+        return parse_table(record_section(text, 1)), f"the {record_origin(text)}", record_commit(text)
+    run_commit = run_commit or commit()
+    return parse_table(text), f"the sign-off run of commit {run_commit}", run_commit
 
 
-def write(table_path, target):
-    table_rows, run = table_origin(table_path)
-    specs, benches = load_config()
-    entries = results(table_rows, specs, benches, pending_reasons(read_text(PENDING)))
+def write(table_path, target, run_commit=None):
+    table_rows, run, run_commit = table_origin(table_path, run_commit)
+    specs, benches = load_config(commit=None if is_checkout(run_commit) else run_commit)
+    now_specs, now_benches = load_config()
+    names = {spec["name"] for spec in specs}
+    entries = results(table_rows, specs, benches, pending_reasons(read_text(PENDING)),
+                      [spec for spec in now_specs if spec["name"] not in names], now_benches)
     corners_text = read_text(latest_record("corners"))
     corners_run = record_origin(corners_text)
-    plots_text = read_text(latest_record("plots"))
-    plots_run = record_origin(plots_text)
-    mismatch_run = record_origin(read_text(latest_record("mismatch")))
-    aperture = record_figures(corners_text, "convert", "aperture_ps")
+    records = {kind: read_text(latest_record(kind)) for kind in ("plots", "mismatch", "model")}
     power = {name: record_figures(corners_text, "power", name)
              for name in ("analog_mw", "logic_mw", "total_mw", "vcc_ma", "vdd_ma")}
     for corner in CORNERS:
-        if corner not in aperture or any(corner not in values for values in power.values()):
-            raise DatasheetError(f"the {corners_run} lacks the convert or power figures at {corner}")
+        if any(corner not in values for values in power.values()):
+            raise DatasheetError(f"the {corners_run} lacks the power figures at {corner}")
     for image in ("slice_layout.png", "tree_ac.png", "threshold_errors.png", "convert_codes.png"):
         if not (DOC / image).is_file():
             raise DatasheetError(f"doc/{image} is missing (make layout, make plots)")
@@ -262,9 +342,9 @@ def write(table_path, target):
              ""]
     lines += ["================", "HUBCAT datasheet", "================", ""]
     lines += design_section() + ports_section() + conditions_section()
-    lines += results_section(entries, run, plots_run, mismatch_run)
-    lines += timing_section(aperture, corners_run)
-    lines += power_section(power, corners_run)
+    lines += results_section(entries, (run, run_commit), records)
+    lines += timing_section()
+    lines += power_section(power, corners_run, record_commit(corners_text), record_view(corners_text))
     lines += limits_section()
     Path(target).write_text("\n".join(lines).rstrip() + "\n")
 
@@ -310,7 +390,9 @@ def ports_section():
         ["IREF", "in", "100 uA bias reference current, sunk by the IP"],
         ["RST_N", "in", "Logic reset, 1.2 V CMOS, active low"],
         ["D_EVEN[2:0], D_ODD[2:0]", "out", "Gray-coded samples, two lanes at 1 GS/s each"],
-        ["LANE_CLK", "out", "1 GHz lane clock, rising when D_EVEN is new"],
+        ["LANE_CLK", "out", "1 GHz lane clock, rising when D_EVEN is new. It is the even lane registers' "
+                            "own clock behind a 5 ohm wire, characterized unloaded, and must be buffered at "
+                            "the pin."],
         ["VCC", "supply", "Analog supply"],
         ["VDD", "supply", "Logic supply"],
         ["VSS", "ground", "Common ground and substrate"],
@@ -339,46 +421,59 @@ def conditions_section():
     ) + list_table([40, 15, 15, 15, 15], ["Condition", "Min", "Typ", "Max", "Unit"], rows)
 
 
-def results_section(entries, run, plots_run, mismatch_run):
+def results_section(entries, run, records):
+    """Section 4: the run's table, the rows it did not meet and the plots, each with the run that made it."""
+    run_name, run_commit = run
     rows, unmet = [], []
     for entry in entries:
         worst = f"{entry['worst']} {entry['unit']}".strip() if entry["worst"] else ""
-        word = "met" if entry["status"] == "met" else \
-               "not in this run" if entry["status"] == "not in this run" else "unmet"
+        word = {"met": "met", "not in this run": "not in this run",
+                "added since": "added since that run"}.get(entry["status"], "unmet")
         rows.append([entry["name"], entry["about"], f"{entry['limit']} {entry['unit']}".strip(), worst,
                      entry["where"], entry["source"], ("stretch, " if entry["stretch"] else "") + word])
-        if entry["status"] != "met":
+        if "reason" in entry:
             unmet.append([entry["name"], entry["status"], entry["reason"]])
     lines = heading("4 Results") + paragraph(
-        f"Every figure below comes from {run}, at its worst corner over tt, slow and fast (the Where",
-        "column). The source column says what the bench simulates. In the benches marked extracted slice,",
+        f"Every figure below comes from {run_name}, at its worst corner over tt, slow and fast (the Where",
+        "column).", since(run_commit, "the table describes"),
+        "The source column says what the bench simulates. In the benches marked extracted slice,",
         "every slice instance is the C-only extraction of the drawn slice and every other block its",
         "schematic. Those marked schematic simulate the schematic of every block, the preamp and latch",
         "included, and RTL marks the encoder's own simulation.",
     ) + list_table([14, 34, 12, 10, 8, 12, 10], ["Row", "Figure", "Limit", "Worst", "Where", "Source", "Status"],
                    rows)
     if unmet:
-        lines += paragraph("The rows that are not met, or were not measured in that run, are listed below with",
-                           "their pending reason.")
-        lines += list_table([16, 14, 70], ["Row", "Status", "Reason"], unmet)
+        lines += paragraph("The rows that were not met or not measured in that run, those met there that",
+                           "signoff/pending lists now, and those added to the configuration since, are listed",
+                           "below with the reason that signoff/pending gives for each now. Each reason names",
+                           "its own run.")
+        lines += list_table([16, 14, 70], ["Row", "Status in that run", "Reason"], unmet)
+    plots_run, plots_commit = record_origin(records["plots"]), record_commit(records["plots"])
+    plots_view = record_view(records["plots"])
     lines += heading("4.1 Tree response", "-") + paragraph(
         "The tree's AC response from the terminated input to the preamp input of the drawn slice is shown",
-        f"below at the three corners ({plots_run}, extracted slice). The other six slices load the spine,",
-        "and the dashed line marks the 8 GHz row.",
+        f"below at the three corners ({plots_run}, {plots_view}). The other six slices load the spine,",
+        "and the dashed line marks the 8 GHz row.", since(plots_commit, "the plot shows"),
     ) + [".. image:: tree_ac.png", "   :width: 80%", ""]
+    mismatch = records["mismatch"]
     lines += heading("4.2 Threshold errors", "-") + paragraph(
-        "The histogram below gives the error of every threshold after the common gain and offset are",
-        f"removed, over the mismatch samples of the {mismatch_run} (schematic). The dashed lines mark the",
-        "0.25 LSB row.",
+        "The histogram below gives the error of every threshold over the mismatch samples of the",
+        f"{record_origin(mismatch)} ({record_view(mismatch)}). Each threshold's error is its residual from a",
+        "least-squares straight line through the seven thresholds, in units of that line's step, so the",
+        "line removes the common gain and offset. The dashed lines mark the 0.25 LSB row.",
+        since(record_commit(mismatch), "the histogram shows"),
     ) + [".. image:: threshold_errors.png", "   :width: 80%", ""]
     lines += heading("4.3 Codes", "-") + paragraph(
         "The 64 codes of the converter record at tt are shown below against their falling clock edges,",
-        "with the input in LSB at the sampling instant that the aperture delay of section 5 gives",
-        f"({plots_run}, extracted slice).",
+        "with the input in LSB at the sampling instant that best fitted that run's codes, as section 5",
+        f"defines it ({plots_run}, {plots_view}).", since(plots_commit, "the plot shows"),
     ) + [".. image:: convert_codes.png", "   :width: 80%", ""]
     lines += heading("4.4 ENOB against frequency", "-")
     if (DOC / "model_enob.png").is_file():
-        lines += paragraph("The model's ENOB against input frequency is shown below (make model, model).")
+        model = records["model"]
+        lines += paragraph(f"The model's ENOB against input frequency is shown below ({record_origin(model)},",
+                           f"model with its parameters from block runs on the {record_view(model)}).",
+                           since(record_commit(model), "the parameters describe"))
         lines += [".. image:: model_enob.png", "   :width: 80%", ""]
     else:
         lines += paragraph("The model's ENOB-against-frequency plot is not yet made, because the model (make",
@@ -386,8 +481,7 @@ def results_section(entries, run, plots_run, mismatch_run):
     return lines
 
 
-def timing_section(aperture, corners_run):
-    rows = [[corner, f"{aperture[corner]:g}"] for corner in CORNERS]
+def timing_section():
     return heading("5 Timing") + paragraph(
         "The clock runs at 2 GHz, and the divider of the clock buffer makes the two 1 GHz lane clocks.",
         "Which falling clock edge lands in the even lane is set by the divider at power-up and marked by",
@@ -398,17 +492,19 @@ def timing_section(aperture, corners_run):
     ) + paragraph(
         "The aperture delay is the shift of the sampling instant against the falling clock edge at the",
         "pins that best fits the 64 codes to an ideal quantizer of the input at the pins, within plus or",
-        f"minus 50 ps. It is listed below ({corners_run}, extracted slice).",
-    ) + list_table([30, 30], ["Corner", "Aperture delay (ps)"], rows)
+        "minus 50 ps. No figure is given for the present slice until a run of it finds that best fit",
+        "inside the window.",
+    )
 
 
-def power_section(power, corners_run):
+def power_section(power, corners_run, corners_commit, corners_view):
     rows = [[corner, f"{power['vcc_ma'][corner]:.2f}", f"{power['analog_mw'][corner]:.1f}",
              f"{power['vdd_ma'][corner]:.2f}", f"{power['logic_mw'][corner]:.2f}", f"{power['total_mw'][corner]:.1f}"]
             for corner in CORNERS]
     return heading("6 Power") + paragraph(
         f"The supply currents and power over a converter transient are listed below ({corners_run},",
-        "extracted slice). The analog power is that of VCC and of the ECL-to-CMOS output stages on VDD,",
+        f"{corners_view}).", since(corners_commit, "the table describes"),
+        "The analog power is that of VCC and of the ECL-to-CMOS output stages on VDD,",
         "and the logic power is the encoder's, from OpenSTA on its synthesized netlist with every input",
         "toggling at half the lane clock. Only the typical corner is bound, at 350 mW.",
     ) + list_table([12, 16, 18, 16, 18, 20],
@@ -429,20 +525,24 @@ def limits_section():
         "  switching npn13G2 is held to (crossings-plus3 run of 2026-12-22, schematic).",
         "- The thresholds have no trim. Their step follows VCC, so the full scale moves by plus or minus",
         "  5% with the supply.",
+        "- LANE_CLK is the clock of the even lane registers themselves, not a copy of it, and it is",
+        "  characterized with the pin unloaded. Any load on the pin slows the even lane registers' own",
+        "  clock against the raw bits that they take, so the pin must be buffered before it drives a",
+        "  wire or other logic.",
         "- Bubble correction is a 3-input majority vote, so it removes a lone wrong bit between two",
         "  agreeing neighbours and no wider bubble.",
-        "- The rows that are unmet in section 4 are not guaranteed, and their reasons say where the",
-        "  converter has not been shown to hold them.",
+        "- The rows that signoff/pending lists, given with their reasons in section 4, are not",
+        "  guaranteed, and their reasons say where the converter has not been shown to hold them.",
         "",
     ]
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        write(argv[1], argv[2])
+        write(argv[1], argv[2], argv[3] if len(argv) == 4 else None)
     except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

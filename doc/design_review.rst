@@ -10,12 +10,12 @@ HUBCAT design review table
 ==========
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan. A second reading of the plan added R13 to R16, and
-a review of the first-cut circuit against its netlists and sign-off logs added
-R17 to R24, and a review of the drawn converter added R25 to R31. The
-table gives each failing case, its severity, the fix and the test or run that
-covers it. A row that is not measured yet is marked pending, and stands in
-signoff/pending.
+specification and the plan. A second reading of the plan added R13 to R16, a
+review of the first-cut circuit against its netlists and sign-off logs added
+R17 to R24, a review of the drawn converter added R25 to R31, and a review of
+the datasheet added R32. The table gives each failing case, its severity, the
+fix and the test or run that covers it. A row that is not measured yet is
+marked pending, and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +295,10 @@ signoff/pending.
      - Pending (slice_floorplan in signoff/pending): convert and
        enob_stretch on the new extraction, with the schematic-against-
        extraction ENOB difference at tt
+   * - R32
+     - medium
+     - The datasheet stated no LANE_CLK load or threshold fit, and gave the
+       earlier slice's aperture delays and tables.
+     - LANE_CLK unloaded, to be buffered; least-squares fit stated; aperture
+       figures withdrawn; tables name their commit.
+     - make datasheet and its unit tests

@@ -158,6 +158,7 @@ xcco CLKO VSS cparasitic c=40f
 * encoder
 xenc T0 T1 T2 T3 T4 T5 T6 CLKE CLKO RST_N DE0 DE1 DE2 DO0 DO1 DO2 VDD VSS encoder
 
-* lane clock output
+* lane clock output: CLKE itself, the even lane registers' own clock, behind
+* the pin wire. Characterized unloaded; a load here slows those registers.
 xrlane CLKE LANE_CLK Rparasitic r=5
 .ends hubcat

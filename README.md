@@ -21,16 +21,19 @@ IREF -> BIAS (reference, beta helpers) -> VBQ, VBS            D_EVEN, D_ODD, LAN
 
 ## 1 Results
 
-The table below is signoff's spec/table.md of the run named under it, at the
-corners of the locked limits file. Every slice instance in the converter,
-tree, regen, thresholds, power and stress benches simulates the extraction of
-the drawn slice (C only, from layout/slice.py), and every other block its
-schematic, as do the preamp and e2c benches. A row that is not met, or not
-measured, stands in signoff/pending with its reason. The slice's own rows
-(DRC, LVS, gain and area) are in doc/slice_layout.rst. signoff writes "on the
-schematic" in the status column because the other blocks of each bench are
-simulated from their netlists; its notes list them, and the slice is not
-among them.
+The table below is signoff's spec/table.md of the sign-off run of commit
+1e77c64, named under it, at the corners of the locked limits file. The slice
+has been revised since that commit (summing clamp with catches and servo,
+keep-alive tails, slave loads), so the table describes the earlier slice.
+signoff/pending lists every row that is open now, with its latest figure, its
+run and its reason, and the datasheet (section 4) sets that list against this
+table. In the run, every slice instance in the converter, tree, regen,
+thresholds, power and stress benches simulates the extraction of the drawn
+slice (C only, from layout/slice.py), and every other block its schematic, as
+do the preamp and e2c benches. The slice's own rows (DRC, LVS, gain and area)
+are in doc/slice_layout.rst. signoff writes "on the schematic" in the status
+column because the other blocks of each bench are simulated from their
+netlists; its notes list them, and the slice is not among them.
 
 Run: `bash .ci/run` in a clean clone of commit 1e77c64 with an empty HOME
 (`signoff run signoff/slice.toml` then `signoff run signoff/hubcat.toml`, on 8
@@ -78,14 +81,18 @@ routed netlist.
 | largest terminal voltage of an lv MOS in ECL to CMOS at VCC 3.465 V, VDD at its top plus 5% | at most 1.39 | 1.32 | V | fast vdd=3.465 | 1.08 | 1.32 | met on the schematic |
 | phase margin of the beta-helper bias loop, full VB load, IREF source of 0 and 1 pF | at least 45 | 81.574 | deg | fast | 81.574 | 84.295 | met on the schematic |
 
-Rows shown as not measured ran at some corners or samples only. The threshold
-sweep gave values for 81 of its 90 mismatch samples, with a worst error of
-0.203 LSB at tt, 0.165 LSB at slow and 0.235 LSB at fast. The others, and the
-nominal sweep at tt, lost their operating point in ngspice's transient
-fallback (fitted step 47.3 mV at slow and 52.9 mV at fast). The stress run at
-ff, 3.465 V and 85 C did not reach an operating point, and the other five gave
-at most 1.439 V. The same run printed these figures in
-build/signoff/hubcat/spec.
+Each threshold's error is its residual from a least-squares straight line
+through the seven thresholds, in units of that line's step; the line removes
+the common gain and offset. Rows shown as not measured ran at some corners or
+samples only. In that run the threshold sweep gave values for 81 of its 90
+mismatch samples, with a worst error of 0.203 LSB at tt, 0.165 LSB at slow and
+0.235 LSB at fast. The others, and the nominal sweep at tt, lost their
+operating point in ngspice's transient fallback (fitted step 47.3 mV at slow
+and 52.9 mV at fast). The stress case at ff, 3.465 V and 85 C reached no
+operating point in that run. On the revised slice all six stress runs are
+measured, with 1.464 V at most (Latch and clock path attempts, 2026-12-23,
+section 5), and vce_stress has left signoff/pending. The same run printed
+these figures in build/signoff/hubcat/spec.
 
 ## 2 Commands
 
@@ -140,7 +147,12 @@ corners with a 5% derate. Area density is not counted among the violations
 tt, records the runs under runs/ and draws the datasheet plots in doc/ with
 ImageMagick. `make datasheet` writes doc/datasheet.rst from signoff's
 spec/table.md (DATASHEET_TABLE, by default that of the last `signoff run`),
-the latest records and signoff/pending, and reruns nothing.
+the latest records and signoff/pending, and reruns nothing. DATASHEET_COMMIT
+names the commit that the run simulated (by default the checkout's); the rows
+are then read as that commit's configuration defined them, and each table and
+plot says whether the slice has been revised since its run. The present
+datasheet was written from the table of section 1 with DATASHEET_COMMIT set to
+1e77c64.
 
 `make crossings` runs outside CI. It runs each block's shortest bench at the
 crossings of the specification's ranges (slow and cold, slow and hot, fast and
