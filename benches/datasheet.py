@@ -102,11 +102,14 @@ def record_view(text):
     raise DatasheetError("the record's header says neither extraction nor schematic")
 
 
+def git(root, *words):
+    """A git command in the project (or another repository), its output captured."""
+    return subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
+
+
 def slice_revised_since(commit, root=ROOT, sources=SLICE_SOURCES):
     """Whether the slice's netlists or layout script in the checkout differ from those of a commit."""
-    base = commit.removesuffix("-dirty")
-    found = subprocess.run(["git", "diff", "--quiet", base, "--", *sources], cwd=root,
-                           capture_output=True, text=True)
+    found = git(root, "diff", "--quiet", commit.removesuffix("-dirty"), "--", *sources)
     if found.returncode not in (0, 1):
         raise DatasheetError(f"git cannot compare the slice with commit {commit}: {found.stderr.strip()[:120]}")
     return found.returncode == 1
@@ -137,8 +140,7 @@ def latest_record(kind):
 
 def git_text(commit, relative, root=ROOT):
     """A file of the project as it stood at a commit."""
-    found = subprocess.run(["git", "show", f"{commit.removesuffix('-dirty')}:{relative}"], cwd=root,
-                           capture_output=True, text=True)
+    found = git(root, "show", f"{commit.removesuffix('-dirty')}:{relative}")
     if found.returncode != 0:
         raise DatasheetError(f"git has no {relative} at commit {commit}: {found.stderr.strip()[:120]}")
     return found.stdout
@@ -147,8 +149,7 @@ def git_text(commit, relative, root=ROOT):
 def is_checkout(commit, root=ROOT):
     """Whether a commit is the one checked out."""
     def resolve(name):
-        found = subprocess.run(["git", "rev-parse", "--verify", "--quiet", f"{name}^{{commit}}"], cwd=root,
-                               capture_output=True, text=True)
+        found = git(root, "rev-parse", "--verify", "--quiet", f"{name}^{{commit}}")
         if found.returncode != 0:
             raise DatasheetError(f"git knows no commit {name}")
         return found.stdout.strip()
@@ -211,7 +212,7 @@ def status_of(row):
     return word, stretch
 
 
-def results(table_rows, specs, benches, reasons, later=(), later_benches=None):
+def results(table_rows, specs, benches, reasons, later=(), later_benches=()):
     """One entry for every specification row of the run's configuration: figure, limit,
     corner, source and status; then one for each row of `later`, added to the
     configuration since the run."""
@@ -238,17 +239,20 @@ def results(table_rows, specs, benches, reasons, later=(), later_benches=None):
             entry.update(limit=row["Limit"], worst=row["Worst"], where=row["Where"], status=word)
         if entry["status"] != "met":
             reason = reasons.get(f"hubcat:spec:{spec['name']}")
-            if reason is None:
-                reason = "stretch row, which gates nothing" if entry["stretch"] else \
-                         "the run did not include this row" if entry["status"] == "not in this run" else \
-                         "; ".join(["no longer in signoff/pending"] +
-                                   [LEFT_PENDING[name] for name in [spec["name"]] if name in LEFT_PENDING])
+            if reason is None and entry["stretch"]:
+                reason = "stretch row, which gates nothing"
+            elif reason is None and entry["status"] == "not in this run":
+                reason = "the run did not include this row"
+            elif reason is None:
+                reason = "no longer in signoff/pending"
+                if spec["name"] in LEFT_PENDING:
+                    reason += f"; {LEFT_PENDING[spec['name']]}"
             entry["reason"] = cite_records(reason)
         elif f"hubcat:spec:{spec['name']}" in reasons:
             entry["reason"] = cite_records(reasons[f"hubcat:spec:{spec['name']}"])
         entries.append(entry)
     for spec in later:
-        bench = (later_benches or {}).get(spec["figure"].split(".")[0])
+        bench = dict(later_benches).get(spec["figure"].split(".")[0])
         reason = reasons.get(f"hubcat:spec:{spec['name']}", "not in signoff/pending now")
         entries.append({"name": spec["name"], "about": spec.get("about", spec["name"]), "unit": spec.get("unit", ""),
                         "source": bench_source(bench), "stretch": bool(spec.get("stretch")),
@@ -299,8 +303,7 @@ def heading(text, rule="="):
 
 
 def commit():
-    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                          capture_output=True, text=True).stdout.strip() or "unknown"
+    return git(ROOT, "describe", "--always", "--dirty").stdout.strip() or "unknown"
 
 
 def table_origin(path, run_commit=None):
