@@ -84,16 +84,18 @@ marked pending, and stands in signoff/pending.
      - The converter starts from its operating point and stops at 38 ns.
        Power and stress take 5 ns windows, and the thresholds bench is one
        DC sweep with a 4-minute budget.
-     - convert_cpu row (pending, 875 s at typical in the run named in the README); .ci/run prints its wall
-       time
+     - convert_cpu row (pending: 282.2 to 378.4 s in the clean-clone .ci/run
+       of commit c89feae, 634.3 s at slow on a loaded machine); .ci/run
+       prints its wall and CPU time
    * - R9
      - medium
      - A model without the clock path's delay samples at another phase and
        uses up to 0.14 bit of the 0.2-bit agreement.
      - One pin-referred sampling delay from block simulations.
-     - model_agreement row (benches/model.py): 0.103 bit at tt, 0.014 at fast
-       and 0.313 at slow in the sign-off run of commit 1e77c64 (model on
-       block runs of the extracted slice), pending after two attempts
+     - model_agreement row (benches/model.py): 0.053 to 0.112 bit, worst at
+       fast, in the clean-clone .ci/run of commit c89feae (model on block
+       runs of the extracted slice); 0.313 bit at slow in the sign-off run
+       of commit 1e77c64, before the slice revision
    * - R10
      - medium
      - The LSB is 5% large at 3.465 V, so the 2.8-bit stretch is not

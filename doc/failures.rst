@@ -390,9 +390,11 @@ of a fix that a row holds are those of the sign-off run named in the README.
        and master responses are nearly flat there.
      - A first-order comparator lag, taken from the delay search repeated
        from a deeper overload, brought tt to 0.103 bit and fast to 0.014 bit.
-       Slow still misses with 0.313 bit (model attempts record of
-       2026-12-22 under runs/), and model_agreement stands in
-       signoff/pending.
+       Slow still missed with 0.313 bit (model attempts record of
+       2026-12-22 under runs/). On the revised slice the clean-clone
+       .ci/run of commit c89feae met the row at every corner (0.053 to
+       0.112 bit, model on block runs of the extracted slice), and it has
+       left signoff/pending.
    * - encoder flow
      - With the stock synthesis script tuned for speed, the raw-to-Gray
        paths ending in an or3_1 missed setup by 4 to 20 ps at the slow
